@@ -1,0 +1,1 @@
+"""Alpmix bench support."""

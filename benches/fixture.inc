@@ -1,0 +1,34 @@
+* Alpmix bench fixture
+
+* Supply and block ammeters
+vsup vdd 0 {vdd}
+vmeas_lo vdd vdd_lo 0
+vmeas_tia vdd vdd_tia 0
+vmeas_bias vdd vdd_bias 0
+vmeas_logic vdd vdd_logic 0
+
+* LO at twice the carrier from 50 ohm
+.param f_lo=867.84e6
+vlo lo_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.5/f_lo-50p} {1/f_lo})
+rlo lo_src lo 50
+
+* Reference current with compliance
+* The current falls to zero as the pin nears vdd, as a real mirror output does.
+vmeas_ibias vdd ibias_top 0
+bibias ibias_top ibias i=20u*max(0, min(1, (v(ibias_top)-v(ibias))/0.1))
+
+* Mid-scale DAC codes
+vcode_hi code_hi 0 {vdd}
+vcode_lo code_lo 0 0
+
+* Receiver
+xdut rf lo en ibias
++ code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo
++ code_hi code_lo code_lo code_lo code_lo code_hi code_lo code_lo code_lo code_lo
++ out_ip out_in out_qp out_qn ready vdd_lo vdd_tia vdd_bias vdd_logic 0 alpmix_core
+
+* Output loads
+cout_ip out_ip 0 2p
+cout_in out_in 0 2p
+cout_qp out_qp 0 2p
+cout_qn out_qn 0 2p

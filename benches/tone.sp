@@ -1,0 +1,37 @@
+Alpmix tone bench
+.include $ROOT/spice/alpmix.spice
+.include $ROOT/benches/fixture.inc
+.option num_threads=1
+
+* Enable at 5 ns from an en-low operating point
+ven en 0 pwl(0 0 5n 0 5.05n {vdd})
+
+* Upper-sideband tone, 4 MHz above the carrier
+.param f_rf=437.92e6 rf_emf=4m
+vrf rf_src 0 sin(0 {rf_emf} {f_rf} 0 0 0)
+rrf rf_src rf 50
+
+.control
+save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup)
++ v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(vdd)
+tran 50p 550n
+rusage time
+let rf = v(rf)
+let rf_src = v(rf_src)
+let out_ip = v(out_ip)
+let out_in = v(out_in)
+let out_qp = v(out_qp)
+let out_qn = v(out_qn)
+let ready = v(ready)
+let idd = -i(vsup)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata tone.dat rf rf_src out_ip out_in out_qp out_qn ready idd ph0 ph1 ph2 ph3 supply
+.endc
+.end

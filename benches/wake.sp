@@ -1,0 +1,33 @@
+Alpmix wake-up bench
+.include $ROOT/spice/alpmix.spice
+.include $ROOT/benches/fixture.inc
+.option num_threads=1
+
+* Enable at 5 ns from an en-low operating point
+ven en 0 pwl(0 0 5n 0 5.05n {vdd})
+
+* Quiet antenna
+rrf rf 0 50
+
+.control
+save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup) v(vdd)
++ v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
++ v(xdut.bb_ip) v(xdut.bb_in) v(xdut.bb_qp) v(xdut.bb_qn) v(xdut.vref)
+tran 50p 400n
+rusage time
+let out_cm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn)) / 4
+let in_cm = (v(xdut.bb_ip) + v(xdut.bb_in) + v(xdut.bb_qp) + v(xdut.bb_qn)) / 4
+let vref = v(xdut.vref)
+let ready = v(ready)
+let idd = -i(vsup)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
+let supply = v(vdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wake.dat out_cm in_cm vref ready idd ph0 ph1 ph2 ph3 supply
+.endc
+.end

@@ -1,0 +1,117 @@
+* Alpmix LO divide-by-two
+
+.subckt alpmix_lo_divider lo en vddsw vdd vss di dib dq dqb lo_div
+
+* sense the switched rail (vdd domain, hv for low leakage)
+* Keep the divider in reset until vddsw is well up, because the rail only starts to rise when en does.
+xsense_p rail_low vddsw vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1    ; strong pull-up raises the trip point
+xsense_n rail_low vddsw vss vss sg13_hv_nmos w=0.5u l=1u ng=1     ; weak pull-down, trips near 0.8 vdd
+xgood_p rail_good rail_low vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum hv
+xgood_n rail_good rail_low vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum hv
+
+* make the reset (high while en is low or the rail is down)
+xrst_pa rst en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1             ; minimum hv
+xrst_pb rst rail_good vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1      ; minimum hv
+xrst_na rst en rst_mid vss sg13_hv_nmos w=1u l=0.45u ng=1         ; stacked, twice minimum
+xrst_nb rst_mid rail_good vss vss sg13_hv_nmos w=1u l=0.45u ng=1  ; stacked, twice minimum
+
+* invert the LO for the enable flop
+xlob_p lob lo vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1        ; small load on the LO pin
+xlob_n lob lo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; small load on the LO pin
+
+* bring the reset into the switched domain
+* rst only reaches gates here. A vdd-level signal on a pass-gate diffusion would forward-bias the
+* pmos junction to the vddsw well and charge the rail in power-down.
+xrsw_p rst_sw rst vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1    ; minimum inverter
+xrsw_n rst_sw rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        ; minimum inverter
+
+* retime the reset on LO falling edges
+* The clock gate then opens only while LO is low, so the first divider clock is a full pulse and
+* comes at least half an LO period after the reset has released the slave.
+xfm_tn rst_sw lo fa vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
+xfm_tp rst_sw lob fa vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum
+xfm1_p fb fa vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1         ; minimum inverter
+xfm1_n fb fa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum inverter
+xfm2_p ff fb vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1         ; weak keeper
+xfm2_n ff fb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; weak keeper
+xfm_fn ff lob fa vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
+xfm_fp ff lo fa vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1            ; minimum
+xfs_tn fb lob ga vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
+xfs_tp fb lo ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1            ; minimum
+xfs1_p run ga vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1       ; minimum inverter
+xfs1_n run ga vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1           ; minimum inverter
+xfs2_p stop run vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1      ; drives the gate enables
+xfs2_n stop run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; drives the gate enables
+xfs_fn stop lo ga vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
+xfs_fp stop lob ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum
+
+* gate the LO
+* A tri-state inverter has two devices in series on both sides, so it rises and falls alike.
+xgate_p1 gate_pm lo vddsw vddsw sg13_lv_pmos w=2.6u l=0.13u ng=2    ; balanced against the nmos stack
+xgate_p2 clkb0 stop gate_pm vddsw sg13_lv_pmos w=2.6u l=0.13u ng=2  ; enable, same size as the input device
+xgate_n1 clkb0 lo gate_nm vss sg13_lv_nmos w=1u l=0.13u ng=1      ; LO input
+xgate_n2 gate_nm run vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; enable
+xgate_pu clkb0 run vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; parks the clock low when gated
+
+* split the divider clock
+* clkb comes from clkb0 through an always-on pass gate rather than a second inverter, so that it
+* switches with clk and the master and slave latches open alike.
+xck_p clk clkb0 vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2        ; ratio for equal edges
+xck_n clk clkb0 vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1            ; four latch gates
+xckb_n clkb0 vddsw clkb vss sg13_lv_nmos w=1u l=0.13u ng=1        ; delay matched to the clk inverter
+xckb_p clkb0 vss clkb vddsw sg13_lv_pmos w=1u l=0.13u ng=1        ; delay matched to the clk inverter
+xalign_p1 clkb clk vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak cross-coupling pulls the edges together
+xalign_n1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-coupling
+xalign_p2 clk clkb vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak cross-coupling
+xalign_n2 clk clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-coupling
+
+* master latch, transparent while clk is low
+* Both sides of each latch are written at once, so true and complement outputs switch together.
+xm_tn dib clkb ma vss sg13_lv_nmos w=0.7u l=0.13u ng=1             ; data gate, overrides the keeper
+xm_tp dib clk ma vddsw sg13_lv_pmos w=0.7u l=0.13u ng=1            ; data gate
+xm_bn di clkb mab vss sg13_lv_nmos w=0.7u l=0.13u ng=1           ; data gate, complement side
+xm_bp di clk mab vddsw sg13_lv_pmos w=0.7u l=0.13u ng=1          ; data gate, complement side
+xm_kp1 mab ma vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
+xm_kn1 mab ma vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
+xm_kp2 ma mab vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
+xm_kn2 ma mab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
+
+* buffer the master (dq, dqb)
+xym_p dq ma vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a slave gate
+xym_n dq ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xymb_p dqb mab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2
+xymb_n dqb mab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* slave latch, transparent while clk is high
+xs_tn dqb clk sa vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; data gate, overrides the keeper
+xs_tp dqb clkb sa vddsw sg13_lv_pmos w=0.5u l=0.13u ng=1          ; data gate
+xs_bn dq clk sab vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; data gate, complement side
+xs_bp dq clkb sab vddsw sg13_lv_pmos w=0.5u l=0.13u ng=1          ; data gate, complement side
+xs_kp1 sab sa vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
+xs_kn1 sab sa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
+xs_kp2 sa sab vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
+xs_kn2 sa sab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
+
+* reset the slave to zero
+* The clock is parked low while rst is high, so the master follows and the pair starts from di low, dq low.
+xs_rst sa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; overrides the 0.3 um keeper
+
+* buffer the slave (di, dib)
+xys_p dib sa vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a master gate
+xys_n dib sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xysb_p di sab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2
+xysb_n di sab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* tap lo_div from di, with equal dummy loads on the other three
+xtap_p tap di vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1        ; light tap
+xtap_n tap di vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; light tap
+xdum1_p dum1 dib vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1     ; matches the tap
+xdum1_n dum1 dib vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; matches the tap
+xdum2_p dum2 dq vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1      ; matches the tap
+xdum2_n dum2 dq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; matches the tap
+xdum3_p dum3 dqb vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1     ; matches the tap
+xdum3_n dum3 dqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; matches the tap
+xdiv_p lo_div tap vddsw vddsw sg13_lv_pmos w=1.2u l=0.13u ng=1    ; drives a buf_1 input and wire
+xdiv_n lo_div tap vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; drives a buf_1 input and wire
+
+.ends alpmix_lo_divider
