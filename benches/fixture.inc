@@ -8,8 +8,8 @@ vmeas_bias vdd vdd_bias 0
 vmeas_logic vdd vdd_logic 0
 
 * LO at twice the carrier from 50 ohm
-.param f_lo=867.84e6
-vlo lo_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.5/f_lo-50p} {1/f_lo})
+.param f_lo_input=867.84e6
+vlo lo_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.5/f_lo_input-50p} {1/f_lo_input})
 rlo lo_src lo 50
 
 * Reference current with compliance

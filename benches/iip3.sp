@@ -8,10 +8,10 @@ ven en 0 pwl(0 0 5n 0 5.05n {vdd})
 
 * Two blockers at 20 and 36 MHz offset, IM3 at +4 MHz
 * A weak pilot at -4 MHz gives the in-band gain for the IM3 product.
-.param f_lo=433.92e6 blocker_emf=112.5m pilot_emf=6.325m
-vrf rf_src 0 sin(0 {blocker_emf} {f_lo+20e6} 0 0 0)
-vrf2 rf_src2 rf_src sin(0 {blocker_emf} {f_lo+36e6} 0 0 0)
-vrf3 rf_src3 rf_src2 sin(0 {pilot_emf} {f_lo-4e6} 0 0 0)
+.param f_carrier=433.92e6 blocker_emf=112.5m pilot_emf=6.325m
+vrf rf_src 0 sin(0 {blocker_emf} {f_carrier+20e6} 0 0 0)
+vrf2 rf_src2 rf_src sin(0 {blocker_emf} {f_carrier+36e6} 0 0 0)
+vrf3 rf_src3 rf_src2 sin(0 {pilot_emf} {f_carrier-4e6} 0 0 0)
 rrf rf_src3 rf 50
 
 .control

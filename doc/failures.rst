@@ -32,3 +32,6 @@ Slow header turn-on at the slow corner
 
 Sequencer stuck at unknown in co-simulation
    The first receiver transient never raised ready. d_cosim sets the inputs of the Icarus model before any process waits, so an en that starts low never made the negedge that the asynchronous reset waits for, and the counter stayed unknown once en rose (the divider does not clock while en is low). A co-simulation wrapper now replays the starting level of en as an edge 1 ps after time zero, which is what the level-sensitive reset does in silicon.
+
+LO at the wrong frequency in the IIP3 bench
+   The first two-tone run raised ready at 384 ns instead of 197 ns. The deck defined its own parameter f_lo for the carrier, which replaced the fixture's LO frequency, so the LO ran at half its rate. The deck now names its carrier f_carrier.
