@@ -31,22 +31,27 @@ build/alpmix_sequencer_cells.spice: build/alpmix_sequencer.json scripts/netlist_
 	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_CELLS) alpmix_sequencer $@
 
 # Main figures at typical
-run: all
-	signoff sim signoff/alpmix.toml tone --corner typical | tee build/tone.typical.log
-	signoff sim signoff/alpmix.toml wake --corner typical | tee build/wake.typical.log
-	@grep -h -E '^(gain_db|s11_db|wake_ns) = ' build/signoff/alpmix.sim.*/spec/*/typical/run.log
+TONE_LOG := build/signoff/alpmix.sim.tone/spec/tone/typical/post.log
+WAKE_LOG := build/signoff/alpmix.sim.wake/spec/wake/typical/post.log
 
-gain: all
-	signoff sim signoff/alpmix.toml tone --corner typical > build/tone.typical.log
-	@grep -h -E '^gain_db = ' build/signoff/alpmix.sim.tone/spec/tone/typical/run.log
+run: tone-run wake-run
+	@grep -h -E '^(gain_db|s11_db) = ' $(TONE_LOG)
+	@grep -h -E '^wake_ns = ' $(WAKE_LOG)
 
-s11: all
-	signoff sim signoff/alpmix.toml tone --corner typical > build/tone.typical.log
-	@grep -h -E '^s11_db = ' build/signoff/alpmix.sim.tone/spec/tone/typical/run.log
+gain: tone-run
+	@grep -h -E '^gain_db = ' $(TONE_LOG)
 
-wake: all
-	signoff sim signoff/alpmix.toml wake --corner typical > build/wake.typical.log
-	@grep -h -E '^wake_ns = ' build/signoff/alpmix.sim.wake/spec/wake/typical/run.log
+s11: tone-run
+	@grep -h -E '^s11_db = ' $(TONE_LOG)
+
+wake: wake-run
+	@grep -h -E '^wake_ns = ' $(WAKE_LOG)
+
+tone-run: all
+	signoff sim signoff/alpmix.toml tone --corner typical
+
+wake-run: all
+	signoff sim signoff/alpmix.toml wake --corner typical
 
 # Tests, then sign-off of every configuration
 test: all

@@ -11,15 +11,15 @@ vrf rf_src 0 0
 rrf rf_src rf 50
 
 .control
-save v(rf) v(ready) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+save v(rf) v(ready) v(vdd) v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3)
 tran 50p 320n
 rusage time
 let rf = v(rf)
 let ready = v(ready)
-let ph0 = v(xdut.ph0)
-let ph1 = v(xdut.ph1)
-let ph2 = v(xdut.ph2)
-let ph3 = v(xdut.ph3)
+let ph0 = v(xdut.xanalog.ph0)
+let ph1 = v(xdut.xanalog.ph1)
+let ph2 = v(xdut.xanalog.ph2)
+let ph3 = v(xdut.xanalog.ph3)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

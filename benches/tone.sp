@@ -13,7 +13,7 @@ rrf rf_src rf 50
 
 .control
 save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup)
-+ v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(vdd)
++ v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3) v(vdd)
 tran 50p 550n
 rusage time
 let rf = v(rf)
@@ -24,10 +24,10 @@ let out_qp = v(out_qp)
 let out_qn = v(out_qn)
 let ready = v(ready)
 let idd = -i(vsup)
-let ph0 = v(xdut.ph0)
-let ph1 = v(xdut.ph1)
-let ph2 = v(xdut.ph2)
-let ph3 = v(xdut.ph3)
+let ph0 = v(xdut.xanalog.ph0)
+let ph1 = v(xdut.xanalog.ph1)
+let ph2 = v(xdut.xanalog.ph2)
+let ph3 = v(xdut.xanalog.ph3)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -11,19 +11,19 @@ rrf rf 0 50
 
 .control
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup) v(vdd)
-+ v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-+ v(xdut.bb_ip) v(xdut.bb_in) v(xdut.bb_qp) v(xdut.bb_qn) v(xdut.vref)
++ v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3)
++ v(xdut.xanalog.bb_ip) v(xdut.xanalog.bb_in) v(xdut.xanalog.bb_qp) v(xdut.xanalog.bb_qn) v(xdut.xanalog.vref)
 tran 50p 400n
 rusage time
 let out_cm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn)) / 4
-let in_cm = (v(xdut.bb_ip) + v(xdut.bb_in) + v(xdut.bb_qp) + v(xdut.bb_qn)) / 4
-let vref = v(xdut.vref)
+let in_cm = (v(xdut.xanalog.bb_ip) + v(xdut.xanalog.bb_in) + v(xdut.xanalog.bb_qp) + v(xdut.xanalog.bb_qn)) / 4
+let vref = v(xdut.xanalog.vref)
 let ready = v(ready)
 let idd = -i(vsup)
-let ph0 = v(xdut.ph0)
-let ph1 = v(xdut.ph1)
-let ph2 = v(xdut.ph2)
-let ph3 = v(xdut.ph3)
+let ph0 = v(xdut.xanalog.ph0)
+let ph1 = v(xdut.xanalog.ph1)
+let ph2 = v(xdut.xanalog.ph2)
+let ph3 = v(xdut.xanalog.ph3)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames

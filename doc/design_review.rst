@@ -64,7 +64,7 @@ Review of the plan
      - With the clock stopped by en, a sequencer that clears only on a clock edge keeps the TIAs drawing 3.4 mA in sleep.
      - Blocks power_down
      - en resets the sequencer asynchronously and also gates the bias directly.
-     - The pdn bench enters sleep from the active state and gives no figure while 100 uA or more still flows. The sequencer bench case with the clock stopped comes with the sequencer release.
+     - The pdn bench wakes one copy of the receiver, sleeps it again, and gives no figure while 100 uA or more still flows. The sequencer bench case with the clock stopped comes with the sequencer release.
    * - 11
      - A kit NAND2 as the LO enable gate adds 66 ps of duty error at the slow corner, which caps the IRR near 21 dB.
      - Blocks function at slow
@@ -87,14 +87,14 @@ Second review of the plan
      - After a long sleep a passive VCM divider of about 80 uA cannot charge the 108 pF that reset must hold at VCM within 80 ns, so the TIA inputs start about 0.1 V low when ready rises.
      - Blocks wake_up
      - A switched low-resistance precharge drives the reset switches while reset is asserted. The CMFB reference stays on the quiet divider.
-     - The wake bench prints ``input_cm_error_mv`` at ready, held to 5 mV by a goal in the sign-off configuration.
+     - The wake bench prints ``input_cm_error_mv`` at ready and gives no figure when the input common mode is more than 10 mV from its final value, twice the output tolerance of the wake-up row. A test in ``tests/test_edges.py`` covers the check.
    * - 13
      - A 100 ns power-down transient ends before the charge behind the hv header has drained, so it reads the leakage low.
      - Blocks power_down (false pass)
-     - The figure is the worst of two operating points with en low, one with the LO pin low and one with it high. A transient from the active state shows that every block turns off.
-     - The pdn bench.
+     - The figure is the worst sleeping current of two copies of the receiver that never wake, one with the LO pin held low and one with it held high, taken from the operating point that starts the transient. A third copy wakes, reaches ready and sleeps again, and shows that every block turns off.
+     - The pdn bench prints ``sleep_lo_high_*_ua`` and ``sleep_lo_low_*_ua`` for each block, and gives no figure while 100 uA or more still flows in the copy that slept.
    * - 14
      - The sequencer is co-simulated from its RTL, which draws no current, so its kit cells' leakage was missing from the sleep current.
      - Blocks power_down (false pass)
-     - The sequencer is synthesised to kit cells by ``make``, and the pdn bench adds that netlist's supply current in reset at the same corner.
-     - The pdn bench (``sleep_*_seq_ua``).
+     - The sequencer is synthesised to kit cells by ``make``. The sleeping copies in the pdn bench are driven by that netlist, so its supply current in reset at the same corner is part of the figure.
+     - The pdn bench (``sleep_lo_*_seq_ua``).

@@ -35,3 +35,6 @@ Sequencer stuck at unknown in co-simulation
 
 LO at the wrong frequency in the IIP3 bench
    The first two-tone run raised ready at 384 ns instead of 197 ns. The deck defined its own parameter f_lo for the carrier, which replaced the fixture's LO frequency, so the LO ran at half its rate. The deck now names its carrier f_carrier.
+
+Power-down bench hung after its transient
+   The first power-down bench solved two operating points after its transient. The d_cosim model of the sequencer cannot run a second analysis ("This VVP simulation has already run"), so ngspice stopped there until the time-out. The sleeping state now comes from two copies of the receiver that never wake, driven by the synthesised sequencer, and is read at the operating point that starts the one transient.

@@ -9,6 +9,11 @@ xhg_n hdr_gate en vss vss sg13_hv_nmos w=64u l=0.45u ng=16        ; pulls the he
 * switch the core rail
 xhdr vddsw hdr_gate vdd vdd sg13_hv_pmos w=5000u l=0.45u ng=500   ; about 5 ohm at ss, 1.08 V, -40 C for 10 mV at 2 mA
 
+* clamp the rail in sleep
+* A sleeping rail held only by leakage floats near 0.07 V and its latches have no
+* defined state, which stopped the operating point from converging at the slow corner.
+xclamp vddsw hdr_gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1     ; sinks only the header leakage while en is low
+
 * decouple the switched rail
 xdec1 vddsw vss cap_cmim w=70u l=70u                               ; 7.3 pF each, 22 pF holds the edge charge
 xdec2 vddsw vss cap_cmim w=70u l=70u                               ; second third of the decoupling

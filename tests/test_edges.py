@@ -13,7 +13,8 @@ from alpmix import edges, runlog  # noqa: E402
 from alpmix.measure import MeasureError  # noqa: E402
 
 import iip3_post  # noqa: E402
-import pdn_post  # noqa: E402
+import pdn  # noqa: E402
+import wake_post  # noqa: E402
 
 PERIOD = 2.304e-9
 
@@ -83,30 +84,31 @@ def write_log(folder, text):
         log.write(text)
 
 
-SLEEP_LOW = "sleep lo_low total_ua 6.5 lo_ua 0.2 tia_ua 3 bias_ua 0.5 logic_ua 0.3 ibias_ua 0 seq_ua 0.5\n"
-SLEEP_HIGH = "sleep lo_high total_ua 7.25 lo_ua 0.9 tia_ua 3 bias_ua 0.5 logic_ua 0.3 ibias_ua 0 seq_ua 0.5\n"
+def sleep_log(high_tia, low_tia):
+    lines = []
+    for level, tia in (("high", high_tia), ("low", low_tia)):
+        for block in pdn.SLEEPING:
+            value = tia if block == "tia" else 1e-7
+            lines.append(f"{level}_{block} = {value:.6e}")
+    return "\n".join(lines) + "\n"
 
 
-def test_sleep_states_in_both_orders(tmp_path):
-    print("sleeping states read in either order, worst picked")
-    for text in (SLEEP_LOW + SLEEP_HIGH, SLEEP_HIGH + SLEEP_LOW):
-        write_log(tmp_path, text)
-        states = pdn_post.sleep_states(str(tmp_path))
-        assert states["lo_high"]["total_ua"] == 7.25
-        assert max(values["total_ua"] for values in states.values()) == 7.25
+def test_sleep_current_of_each_copy():
+    print("sleeping current sums the blocks of each copy")
+    text = sleep_log(3e-6, 1e-6)
+    assert pdn.sleep_current(text, "high")["total"] == pytest.approx(3.5e-6)
+    assert pdn.sleep_current(text, "low")["total"] == pytest.approx(1.5e-6)
 
 
-def test_sleep_states_missing_or_garbled(tmp_path):
-    print("missing or garbled sleeping state gives no figure")
-    write_log(tmp_path, SLEEP_LOW)
+def test_sleep_current_missing_or_garbled():
+    print("a missing, repeated or garbled block current gives no figure")
+    text = sleep_log(3e-6, 1e-6)
     with pytest.raises(MeasureError):
-        pdn_post.sleep_states(str(tmp_path))
-    write_log(tmp_path, SLEEP_LOW + SLEEP_HIGH.replace("seq_ua 0.5", "seq_ua"))
+        pdn.sleep_current(text.replace("low_seq", "low_sequence"), "low")
     with pytest.raises(MeasureError):
-        pdn_post.sleep_states(str(tmp_path))
-    write_log(tmp_path, SLEEP_LOW + SLEEP_HIGH.replace("0.9", "nan?"))
+        pdn.sleep_current(text + "low_seq = 2e-7\n", "low")
     with pytest.raises(MeasureError):
-        pdn_post.sleep_states(str(tmp_path))
+        pdn.sleep_current(text.replace("high_lo = 1.000000e-07", "high_lo = garbled"), "high")
 
 
 def test_ngspice_seconds(tmp_path):
@@ -119,3 +121,15 @@ def test_ngspice_seconds(tmp_path):
     os.remove(os.path.join(tmp_path, "run.log"))
     with pytest.raises(MeasureError):
         runlog.ngspice_seconds(str(tmp_path))
+
+
+def test_input_common_mode_at_ready():
+    print("input common mode settled at ready passes, 50 mV low gives no figure")
+    t = np.linspace(0, 400e-9, 4001)
+    settled = 0.3 - 0.2 * np.exp(-t / 20e-9)
+    at_ready, final = wake_post.input_cm_error(t, settled, 200e-9, 18e-9)
+    assert at_ready == pytest.approx(0.3, abs=1e-4)
+    assert final == pytest.approx(0.3, abs=1e-6)
+    slow = 0.3 - 0.2 * np.exp(-t / 90e-9)
+    with pytest.raises(MeasureError):
+        wake_post.input_cm_error(t, slow, 200e-9, 18e-9)

@@ -1,0 +1,15 @@
+Gain and S11 at the slow corner
+===============================
+
+At the slow corner (ss, 1.08 V, -40 C) the tone bench reads a conversion gain below the specification's 26 dB, with S11 close to its -9 dB limit. At typical both hold with margin. This record keeps each attempt with the run that measured it.
+
+The cause is the input impedance. It rises from 61 ohm at typical to 82 ohm at slow, so less RF current reaches the TIAs for the same port voltage. The switch gates reach only 1.08 V against a source at VCM of 0.27 V and a threshold near 0.62 V, so each switch conducts only near the top of its gate pulse, and the TIA feedback resistors (rsil) are 10% lower at -40 C.
+
+Attempt 1: first cut
+   Main switch 128 um (ng 32), DAC at code 16, RFB 4.9 kohm at typical. ``signoff run signoff/alpmix.toml`` at commit "Fix the sequencer reset in co-simulation, the IIP3 bench LO and the CMFB reference" gave 25.46 dB and -9.06 dB at slow (zin_ohm 81.9), and 28.14 dB and -10.10 dB at typical.
+
+Attempt 2: main switch doubled
+   Main switch 256 um (ng 64), all else as in attempt 1. ``signoff sim signoff/alpmix.toml tone --corner slow`` on a copy of the project gave 25.61 dB and -8.65 dB (zin_ohm 78.5). The real part of the input impedance fell a little, but the larger switch adds capacitance at the RF node, so S11 got worse. The change was not kept: the conduction window, not the switch resistance, limits the slow corner.
+
+Next step
+   Raise the switch overdrive at slow, either by a lower VCM with the TIA re-biased for it or by a driver whose non-overlap gap does not widen at slow (95 ps at slow against 18 ps at fast). Both belong to the second release, which closes the corners.
