@@ -108,5 +108,6 @@ let cm_pm = 180+cm_phase
 echo "loop: differential crossing $&dm_unity Hz, common-mode crossing $&cm_unity Hz"
 echo "dm_phase_margin_deg = $&dm_pm"
 echo "cm_phase_margin_deg = $&cm_pm"
+rusage time
 .endc
 .end

@@ -39,7 +39,7 @@ Review of the plan
      - The CPU estimate left out Newton iterations, so long benches overran the CI budget.
      - Degrades CI time
      - Benches save only the nodes they need and are aimed at short runs.
-     - Every bench prints ``ngspice_s``.
+     - Every bench logs the analysis time that ngspice reports, as ``ngspice_s`` or, in the loop bench, as its rusage line. The CI run time is kept with each release.
    * - 6
      - A bench cannot start awake, and a 400 ns tone run left too short a settled window, so the IRR and S11 bins leaked.
      - Blocks gain, S11, function

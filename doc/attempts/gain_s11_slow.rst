@@ -11,5 +11,8 @@ Attempt 1: first cut
 Attempt 2: main switch doubled
    Main switch 256 um (ng 64), all else as in attempt 1. ``signoff sim signoff/alpmix.toml tone --corner slow`` on a copy of the project gave 25.61 dB and -8.65 dB (zin_ohm 78.5). The real part of the input impedance fell a little, but the larger switch adds capacitance at the RF node, so S11 got worse. The change was not kept: the conduction window, not the switch resistance, limits the slow corner.
 
+Attempt 1 again, with the sleeping rail clamped
+   The rail clamp that lets the slow operating point converge was added between the two runs. The clean-clone CI run at commit 863bb3b gave 25.44 dB and -9.06 dB at slow (zin_ohm 81.95). This is not counted as an attempt on the row, because the clamp acts only in sleep.
+
 Next step
    Raise the switch overdrive at slow, either by a lower VCM with the TIA re-biased for it or by a driver whose non-overlap gap does not widen at slow (95 ps at slow against 18 ps at fast). Both belong to the second release, which closes the corners.

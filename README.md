@@ -13,21 +13,21 @@ Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path pass
                              └─► tia (Q) ──► out_qp, out_qn (2 pF each)
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (no layout is extracted yet), simulated in ngspice at the typical corner (tt, 1.2 V, 27 C) unless a column says otherwise. The tone, wake, loop, leak and IIP3 figures come from `signoff run signoff/alpmix.toml` at the commit "Fix the sequencer reset in co-simulation, the IIP3 bench LO and the CMFB reference". The power-down figure comes from `signoff sim signoff/alpmix.toml pdn --corner fast` at the commit that adds this table, because that bench was rebuilt after the run.
+Every figure below is from the schematic (no layout is extracted yet), simulated in ngspice by `signoff run signoff/alpmix.toml` in a clean-clone run of `.ci/run` at commit 863bb3b ("Power-down bench from two sleeping copies and a waking one"). Each bench also prints the analysis time that ngspice reports (`ngspice_s`).
 
-| Figure | Specification | Typical | Slow (ss, 1.08 V, −40 C) | Fast (ff, 1.32 V, 105 C) | Bench |
+| Figure | Specification | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, −40 C) | Fast (ff, 1.32 V, 105 C) | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at 4 MHz IF | ≥ 26 dB | 28.14 dB | 25.46 dB (unmet) | 28.08 dB | tone |
-| S11 at 437.92 MHz | ≤ −9 dB | −10.10 dB | −9.06 dB | −9.36 dB | tone |
-| Image rejection of I + jQ | ≥ 25 dB | 52.3 dB | 42.6 dB | 37.2 dB | tone |
+| Conversion gain at 4 MHz IF | ≥ 26 dB | 28.14 dB | 25.44 dB (unmet) | 28.10 dB | tone |
+| S11 at 437.92 MHz | ≤ −9 dB | −10.11 dB | −9.06 dB | −9.37 dB | tone |
+| Image rejection of I + jQ | ≥ 25 dB | 53.1 dB | 42.3 dB | 37.8 dB | tone |
 | Active power | ≤ 10 mW | 6.13 mW | 4.12 mW | 8.53 mW | tone |
-| Wake-up time | ≤ 300 ns | 108.3 ns | 112.5 ns | 106.8 ns | wake |
+| Wake-up time | ≤ 300 ns | 108.3 ns | 112.4 ns | 106.8 ns | wake |
 | Power-down current | ≤ 10 uA at fast | | | 2.58 uA | pdn |
 | TIA differential phase margin | ≥ 45° | 84.8° | 82.9° | 87.3° | loop |
 | TIA common-mode phase margin | ≥ 45° | 88.2° | 89.5° | 88.2° | loop |
-| LO leakage at mid-scale codes, ten samples | printed | −72.7 to −58.3 dBm | | | leak |
+| LO leakage at mid-scale codes, ten samples | printed | −67.2 to −54.9 dBm | | | leak |
 | Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −6.5 dBm (unmet) | | | iip3 |
 
 The noise figure, the trimmed LO leakage and the model's agreement with the transistors come with the model in a later release.
