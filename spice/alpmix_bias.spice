@@ -3,20 +3,20 @@
 .subckt alpmix_bias ibias en bias_en rst vcm vref ib_i ib_q on onb vdd vss
 
 * enable logic
-xpen1 onb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xpen2 onb bias_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xpen1 onb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1                ; nand pull-up, switches the TIA cut-off gates in a few ns
+xpen2 onb bias_en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1           ; nand pull-up, same as xpen1
 xnen1 onb en nen vss sg13_lv_nmos w=8u l=0.13u ng=2             ; stacked pull-down, drives the TIA cut-off gates
-xnen2 nen bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xpon on onb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xnon on onb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xnen2 nen bias_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2           ; stacked pull-down, same as xnen1
+xpon on onb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2                 ; drives on to the mirrors and clamps of both TIAs
+xnon on onb vss vss sg13_lv_nmos w=4u l=0.13u ng=1                 ; pull-down of on, half the pmos
 
 * precharge enable, rst and on
-xppr1 preb rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xppr2 preb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnpr1 preb rst npr vss sg13_lv_nmos w=2u l=0.13u ng=1
-xnpr2 npr on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xppi pre preb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xnpi pre preb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xppr1 preb rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1              ; precharge nand, small load on rst
+xppr2 preb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1               ; precharge nand, small load on on
+xnpr1 preb rst npr vss sg13_lv_nmos w=2u l=0.13u ng=1              ; stacked precharge pull-down
+xnpr2 npr on vss vss sg13_lv_nmos w=2u l=0.13u ng=1                ; stacked precharge pull-down
+xppi pre preb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2               ; drives the 60 um precharge switch
+xnpi pre preb vss vss sg13_lv_nmos w=4u l=0.13u ng=1               ; pull-down of the precharge driver
 
 * reference input and mirrors
 xnisw ibias on nref vss sg13_lv_nmos w=10u l=0.13u ng=2         ; opens the ibias path when off, 40 mV drop at ss

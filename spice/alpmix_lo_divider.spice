@@ -78,9 +78,9 @@ xm_kn2 ma mab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 
 * buffer the master (dq, dqb)
 xym_p dq ma vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a slave gate
-xym_n dq ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xymb_p dqb mab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2
-xymb_n dqb mab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xym_n dq ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1                 ; half the pmos, equal rise and fall
+xymb_p dqb mab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2          ; matches xym_p, equal loads on the four outputs
+xymb_n dqb mab vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; half the pmos, equal rise and fall
 
 * slave latch, transparent while clk is high
 xs_tn dqb clk sa vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; data gate, overrides the keeper
@@ -98,9 +98,9 @@ xs_rst sa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; overrides th
 
 * buffer the slave (di, dib)
 xys_p dib sa vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a master gate
-xys_n dib sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xysb_p di sab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2
-xysb_n di sab vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xys_n dib sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; half the pmos, equal rise and fall
+xysb_p di sab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2           ; matches xys_p, equal loads on the four outputs
+xysb_n di sab vss vss sg13_lv_nmos w=1u l=0.13u ng=1               ; half the pmos, equal rise and fall
 
 * tap lo_div from di, with equal dummy loads on the other three
 xtap_p tap di vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1        ; light tap
