@@ -13,9 +13,9 @@ vlo lo_src 0 pulse(0 {vdd} 0.5n 50p 50p {0.5/f_lo_input-50p} {1/f_lo_input})
 rlo lo_src lo 50
 
 * Reference current with compliance
-* The current falls to zero as the pin nears vdd, as a real mirror output does.
+.include $ROOT/benches/sources.inc
 vmeas_ibias vdd ibias_top 0
-bibias ibias_top ibias i=20u*max(0, min(1, (v(ibias_top)-v(ibias))/0.1))
+xibias ibias_top ibias bench_ibias
 
 * Mid-scale DAC codes
 vcode_hi code_hi 0 {vdd}

@@ -1,6 +1,7 @@
 Alpmix power-down bench, sleeping copies
 .include $ROOT/spice/alpmix.spice
 .include $ROOT/build/alpmix_sequencer_cells.spice
+.include $ROOT/benches/sources.inc
 .option num_threads=1
 
 * Sleeping receiver with the sequencer as synthesised kit cells
@@ -11,7 +12,7 @@ vmeas_bias vdd vdd_bias 0
 vmeas_logic vdd vdd_logic 0
 vmeas_seq vdd vdd_seq 0
 vmeas_ibias vdd ibias_top 0
-bibias ibias_top ibias i=20u*max(0, min(1, (v(ibias_top)-v(ibias))/0.1))
+xibias ibias_top ibias bench_ibias
 rlo lo_level lo 50
 rrf rf 0 50
 xanalog rf lo 0 ibias

@@ -34,7 +34,7 @@ xb0_na b0 a0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1             ; nor pull-dow
 xb0_nb b0 drv_enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; holds the phase low
 xc0_p c0 b0 vddsw vddsw sg13_lv_pmos w=4u l=0.13u ng=2            ; strong rise, fast trailing edge
 xc0_n c0 b0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1              ; fan-out about 4
-xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=16u l=0.13u ng=8          ; sized for 0.6 pF, the array presents 0.23 pF, so the edges keep margin
+xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=16u l=0.13u ng=8          ; rise slowed for the gap, sized for 0.6 pF where the array presents 0.23 pF
 xd0_n ph0 c0 vss vss sg13_lv_nmos w=8u l=0.13u ng=4               ; strong fall, fast trailing edge
 cw0 ph0 vss 20f                                                    ; estimated wire load
 
