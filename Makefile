@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all run test gain s11 wake tone-run wake-run clean
+.PHONY: all run test gain s11 wake crossed mismatch clean
 
-all: build/alpmix_sequencer.vvp build/alpmix_sequencer_cells.spice $(VENV)/done
+all: build/alpmix_sequencer.vvp build/alpmix_sequencer_cells.spice build/alpmix_switch_array.gds $(VENV)/done
 
 # Python environment
 $(VENV)/done: requirements.txt
@@ -23,35 +23,54 @@ build/alpmix_sequencer.vvp: rtl/alpmix_sequencer.sv sim/alpmix_sequencer_cosim.s
 	iverilog -g2012 -s alpmix_sequencer_cosim -o $@ $^
 
 # Sequencer in kit cells, for its leakage
-build/alpmix_sequencer.json: rtl/alpmix_sequencer.sv scripts/synth_sequencer.ys
+build/alpmix_sequencer.json: rtl/alpmix_sequencer.sv scripts/synth_sequencer.tcl
 	mkdir -p build
-	yosys -q -l build/synth_sequencer.log -s scripts/synth_sequencer.ys
+	yosys -q -l build/synth_sequencer.log -c scripts/synth_sequencer.tcl
 
 build/alpmix_sequencer_cells.spice: build/alpmix_sequencer.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(KIT_CELLS) alpmix_sequencer $@
 
+# Switch array layout
+build/alpmix_switch_array.gds: layout/alpmix_switch_array.py $(VENV)/done
+	$(VENV)/bin/python layout/alpmix_switch_array.py --gds $@
+
+doc/alpmix_switch_array.png: layout/alpmix_switch_array.py $(VENV)/done
+	$(VENV)/bin/python layout/alpmix_switch_array.py --png $@
+
 # Main figures at typical
-TONE_LOG := build/signoff/alpmix.sim.tone/spec/tone/typical/post.log
-WAKE_LOG := build/signoff/alpmix.sim.wake/spec/wake/typical/post.log
+# signoff sim exits 1 while any row of a bench is open, so the figures are read from its table
+# and only a missing one fails.
+MAIN := build/signoff/main
+define figure
+	@awk -F, -v row=$(1) '$$1 == row && $$2 == "typical" && $$3 != "" { print row " = " $$3 " " $$4 " (" $$5 ")"; found = 1 } \
+		END { exit !found }' $(MAIN)/spec/values.csv || { echo "no figure for $(1)"; exit 1; }
+endef
 
-run: tone-run wake-run
-	@grep -h -E '^(gain_db|s11_db) = ' $(TONE_LOG)
-	@grep -h -E '^wake_ns = ' $(WAKE_LOG)
+run: all
+	-signoff sim signoff/alpmix.toml tone wake --corner typical -j 2 --out $(MAIN)
+	$(call figure,gain)
+	$(call figure,s11)
+	$(call figure,wake_up)
 
-gain: tone-run
-	@grep -h -E '^gain_db = ' $(TONE_LOG)
+gain s11: all
+	-signoff sim signoff/alpmix.toml tone --corner typical --out $(MAIN)
+	$(call figure,$@)
 
-s11: tone-run
-	@grep -h -E '^s11_db = ' $(TONE_LOG)
+wake: all
+	-signoff sim signoff/alpmix.toml wake --corner typical --out $(MAIN)
+	$(call figure,wake_up)
 
-wake: wake-run
-	@grep -h -E '^wake_ns = ' $(WAKE_LOG)
+# Crossed corners and mismatch, outside CI
+CROSSED := ff_low,ss_high,sf,fs,tt_rc_wcs,tt_rc_bcs
 
-tone-run: all
-	signoff sim signoff/alpmix.toml tone --corner typical
+crossed: all
+	-signoff sim sweeps/alpmix_crossed.toml lopath loop tianoise tone wake --corner $(CROSSED) \
+		--out build/signoff/crossed | tee build/crossed.log
+	$(VENV)/bin/python scripts/record_sweep.py "Crossed corners" build/crossed.log "make crossed" > doc/crossed_corners.rst
 
-wake-run: all
-	signoff sim signoff/alpmix.toml wake --corner typical
+mismatch: all
+	-signoff sim sweeps/alpmix_mismatch.toml tone --corner typical --out build/signoff/mismatch | tee build/mismatch.log
+	$(VENV)/bin/python scripts/record_sweep.py "Mismatch at typical" build/mismatch.log "make mismatch" > doc/mismatch.rst
 
 # Tests, then sign-off of every configuration
 test: all

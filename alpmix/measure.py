@@ -40,6 +40,13 @@ def _window(t, t0, t1):
     return max(t0, t[0]), min(t1, t[-1])
 
 
+class Table(dict):
+    """Columns of a wrdata file by name; a missing column gives no figure."""
+
+    def __missing__(self, name):
+        raise MeasureError(f"no column {name!r} in the table")
+
+
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
@@ -74,7 +81,7 @@ def read_table(path):
         raise MeasureError(f"{path}: non-finite entry")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: {names[0]} is not strictly increasing")
-    return {name: data[:, column].copy() for column, name in enumerate(names)}
+    return Table({name: data[:, column].copy() for column, name in enumerate(names)})
 
 
 def resample(t, x, t0, t1, n):

@@ -16,7 +16,7 @@ rrf rf_src3 rf 50
 
 .control
 save v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) v(vdd)
-tran 50p 550n
+tran 50p 460n
 rusage time
 let rf = v(rf)
 let out_ip = v(out_ip)

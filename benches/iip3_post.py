@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import edges, measure, runlog  # noqa: E402
 
 F_IF = 4e6
-T_END = 550e-9
+T_END = 460e-9
 BLOCKER_EMF = 112.5e-3
 PILOT_EMF = 6.325e-3
 

@@ -12,7 +12,7 @@ rrf rf_src rf 50
 
 .control
 save v(rf) v(ready) v(vdd) v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3)
-tran 50p 320n
+tran 50p 260n
 rusage time
 let rf = v(rf)
 let ready = v(ready)

@@ -1,4 +1,4 @@
-"""Power-down bench: a sleeping operating point and a wake-and-sleep transient"""
+"""Power-down bench: a sleeping transient and a wake-and-sleep transient"""
 
 import os
 import re
@@ -10,33 +10,64 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import edges, measure, runlog  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 T_SLEEP = 210e-9
+SETTLE_REL = 0.01
+SETTLE_ABS = 10e-9
 SHUTDOWN_LIMIT = 100e-6
 WAKING = ("lo", "tia", "bias", "logic", "ibias")
 SLEEPING = ("lo", "tia", "bias", "logic", "seq", "ibias")
 
 
-def expand(path):
-    """Return a deck's text with $ROOT set and the project's includes inlined."""
+def expand(path, folder):
+    """Return a deck's text with $ROOT set, the project's includes inlined and the sequencer linked."""
     lines = []
     with open(path) as deck:
         for line in deck:
             line = line.replace("$ROOT", ROOT)
             match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
             if match and match.group(1).startswith(ROOT):
-                lines.append(expand(match.group(1)))
+                lines.append(expand(match.group(1), folder))
             else:
-                lines.append(line)
+                lines.append(link_cosim(line, folder))
     return "".join(lines)
+
+
+def link_cosim(line, folder):
+    """Point a d_cosim model at a link in the run folder.
+
+    ngspice lowers the case of the model line, so an absolute path with capitals would miss its file.
+    """
+    match = re.search(r'sim_args=\["([^"]+)"\]', line)
+    if not match:
+        return line
+    target = match.group(1)
+    if not os.path.isfile(target):
+        raise measure.MeasureError(f"{target}: no such file for d_cosim")
+    name = "cosim_" + os.path.basename(target).lower()
+    link = os.path.join(folder, name)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(target, link)
+    return line.replace(match.group(0), f'sim_args=["./{name}"]')
+
+
+def check_log(text, deck):
+    """Fail on an ngspice error or on an operating point that fell back to a transient one."""
+    if re.search(r"(?im)^\s*error", text):
+        raise measure.MeasureError(f"ngspice reported an error on {deck}")
+    if re.search(r"(?i)transient op", text):
+        raise measure.MeasureError(f"the operating point of {deck} fell back to a transient one")
 
 
 def simulate(folder, name):
     """Run one deck of the bench on the netlist and models that signoff supplies."""
-    text = expand(os.path.join(ROOT, "benches", f"{name}.sp"))
+    text = expand(os.path.join(ROOT, "benches", f"{name}.sp"), folder)
     title, body = text.split("\n", 1)
+    if "PDK_ROOT" not in os.environ:
+        raise measure.MeasureError("PDK_ROOT is not set, so the kit's cells can't be found")
     header = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-              f".include {KIT_CELLS}"]
+              f".include {os.path.join(os.environ['PDK_ROOT'], KIT_CELLS)}"]
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as out:
         out.write("\n".join([title, *header, body]))
@@ -46,64 +77,69 @@ def simulate(folder, name):
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     with open(log) as stream:
         text = stream.read()
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
+    if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {deck}; see {log}")
+    check_log(text, deck)
     return text
 
 
-def printed(text, name):
-    """A value that the deck printed as 'name = number'."""
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise measure.MeasureError(f"{name} printed {len(found)} times")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise measure.MeasureError(f"{name} is not a number: {found[0]}") from error
+def sleep_current(data, level):
+    """Currents of the sleeping copy with the LO pin at this level, in A, from the end of the transient.
 
-
-def sleep_current(text, level):
-    """Currents of the sleeping copy with the LO pin at this level, in A."""
-    currents = {block: printed(text, f"{level}_{block}") for block in SLEEPING}
+    Each block is averaged over the last tenth of the run, and must agree with the tenth before
+    within SETTLE_REL of the copy's total, so that a copy still drifting gives no figure.
+    """
+    t = data["time"]
+    span = (t[-1] - t[0]) / 10
+    currents, earlier = {}, {}
+    for block in SLEEPING:
+        column = data[f"{level}_{block}"]
+        currents[block] = measure.mean_over(t, column, t[-1] - span, t[-1])
+        earlier[block] = measure.mean_over(t, column, t[-1] - 2 * span, t[-1] - span)
     currents["total"] = sum(currents.values())
+    drift = abs(currents["total"] - sum(earlier.values()))
+    if drift > SETTLE_REL * abs(currents["total"]) + SETTLE_ABS:
+        raise measure.MeasureError(f"the copy with the LO pin {level} still drifts by {drift * 1e9:.1f} nA")
     return currents
 
 
-def shutdown(folder):
-    """Check the waking copy: ready, then every block off after en falls."""
-    data = measure.read_table(os.path.join(folder, "pdn_wake.dat"))
+def shutdown(data):
+    """Figures of the waking copy: active current before sleep, then every block off after en falls."""
     t = data["time"]
     vdd = float(data["supply"][0])
     if edges.crossings(t, data["ready"], vdd / 2, True, 0, T_SLEEP).size == 0:
         raise measure.MeasureError("ready never rose before sleep")
-    active = sum(measure.mean_over(t, data[f"i_{block}"], T_SLEEP - 20e-9, T_SLEEP) for block in WAKING)
-    print(f"active_ma = {active * 1e3:.4f}")
+    figures = {"active_ma": 1e3 * sum(measure.mean_over(t, data[f"i_{block}"], T_SLEEP - 20e-9, T_SLEEP)
+                                      for block in WAKING)}
     tail = t[-1] - 10e-9
     total = 0.0
     for block in WAKING:
         current = measure.mean_over(t, data[f"i_{block}"], tail, t[-1])
         total += current
-        print(f"shutdown_{block}_ua = {current * 1e6:.4f}")
-    print(f"shutdown_ua = {total * 1e6:.4f}")
+        figures[f"shutdown_{block}_ua"] = current * 1e6
+    figures["shutdown_ua"] = total * 1e6
     if total > SHUTDOWN_LIMIT:
         raise measure.MeasureError(f"{total * 1e6:.1f} uA still flows 20 ns after en fell")
+    return figures
 
 
 def main():
     folder = runlog.run_folder()
     try:
-        # Sleep from the operating point
+        # Sleep through a transient
         text = simulate(folder, "pdn_sleep")
+        sleeping = measure.read_table(os.path.join(folder, "pdn_sleep.dat"))
         totals = []
         for level in ("high", "low"):
-            currents = sleep_current(text, level)
+            currents = sleep_current(sleeping, level)
             for block, current in currents.items():
                 print(f"sleep_lo_{level}_{block}_ua = {current * 1e6:.4f}")
             totals.append(currents["total"])
 
         # Wake, then sleep again
         wake_text = simulate(folder, "pdn_wake")
-        shutdown(folder)
+        for name, value in shutdown(measure.read_table(os.path.join(folder, "pdn_wake.dat"))).items():
+            print(f"{name} = {value:.4f}")
         seconds = [float(value) for value in
                    re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text + wake_text)]
         print(f"off_current_ua = {measure.worst(totals, 'max') * 1e6:.4f}")

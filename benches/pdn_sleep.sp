@@ -34,21 +34,23 @@ xsleep_high lo_high vdd sleeper
 xsleep_low 0 vdd sleeper
 
 .control
-op
+tran 2n 1u
 rusage time
-let high_lo = @v.xsleep_high.vmeas_lo[i]
-let high_tia = @v.xsleep_high.vmeas_tia[i]
-let high_bias = @v.xsleep_high.vmeas_bias[i]
-let high_logic = @v.xsleep_high.vmeas_logic[i]
-let high_seq = @v.xsleep_high.vmeas_seq[i]
-let high_ibias = @v.xsleep_high.vmeas_ibias[i]
-let low_lo = @v.xsleep_low.vmeas_lo[i]
-let low_tia = @v.xsleep_low.vmeas_tia[i]
-let low_bias = @v.xsleep_low.vmeas_bias[i]
-let low_logic = @v.xsleep_low.vmeas_logic[i]
-let low_seq = @v.xsleep_low.vmeas_seq[i]
-let low_ibias = @v.xsleep_low.vmeas_ibias[i]
-print high_lo high_tia high_bias high_logic high_seq high_ibias
-print low_lo low_tia low_bias low_logic low_seq low_ibias
+let high_lo = i(v.xsleep_high.vmeas_lo)
+let high_tia = i(v.xsleep_high.vmeas_tia)
+let high_bias = i(v.xsleep_high.vmeas_bias)
+let high_logic = i(v.xsleep_high.vmeas_logic)
+let high_seq = i(v.xsleep_high.vmeas_seq)
+let high_ibias = i(v.xsleep_high.vmeas_ibias)
+let low_lo = i(v.xsleep_low.vmeas_lo)
+let low_tia = i(v.xsleep_low.vmeas_tia)
+let low_bias = i(v.xsleep_low.vmeas_bias)
+let low_logic = i(v.xsleep_low.vmeas_logic)
+let low_seq = i(v.xsleep_low.vmeas_seq)
+let low_ibias = i(v.xsleep_low.vmeas_ibias)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata pdn_sleep.dat high_lo high_tia high_bias high_logic high_seq high_ibias low_lo low_tia low_bias low_logic low_seq low_ibias
 .endc
 .end

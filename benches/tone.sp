@@ -11,10 +11,17 @@ ven en 0 pwl(0 0 5n 0 5.05n {vdd})
 vrf rf_src 0 sin(0 {rf_emf} {f_rf} 0 0 0)
 rrf rf_src rf 50
 
+* Find the switch threshold
+* A diode-connected finger of the main switch, source at the common mode, fed with 100 nA times W/L.
+vrep_supply rep_supply 0 {vdd}
+vrep_source rep_source 0 {vdd/4}
+irep rep_supply threshold {100n*16/0.13}
+xrep threshold threshold rep_source 0 sg13_lv_nmos w=16u l=0.13u ng=1
+
 .control
 save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup)
-+ v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3) v(vdd)
-tran 50p 550n
++ v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3) v(vdd) v(threshold)
+tran 50p 460n
 rusage time
 let rf = v(rf)
 let rf_src = v(rf_src)
@@ -29,9 +36,10 @@ let ph1 = v(xdut.xanalog.ph1)
 let ph2 = v(xdut.xanalog.ph2)
 let ph3 = v(xdut.xanalog.ph3)
 let supply = v(vdd)
+let threshold = v(threshold)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat rf rf_src out_ip out_in out_qp out_qn ready idd ph0 ph1 ph2 ph3 supply
+wrdata tone.dat rf rf_src out_ip out_in out_qp out_qn ready idd ph0 ph1 ph2 ph3 supply threshold
 .endc
 .end

@@ -91,7 +91,7 @@ Second review of the plan
    * - 13
      - A 100 ns power-down transient ends before the charge behind the hv header has drained, so it reads the leakage low.
      - Blocks power_down (false pass)
-     - The figure is the worst sleeping current of two copies of the receiver that never wake, one with the LO pin held low and one with it held high, taken from the operating point that starts the transient. A third copy wakes, reaches ready and sleeps again, and shows that every block turns off.
+     - The figure is the worst sleeping current of two copies of the receiver that never wake, one with the LO pin held low and one with it held high. It is read at the end of a 1 us transient that starts from their sleeping operating point, and the bench gives no figure when ngspice reports that the operating point fell back to a transient one, or when the last tenth of the run still drifts by more than 1%. A third copy wakes, reaches ready and sleeps again, and shows that every block turns off.
      - The pdn bench prints ``sleep_lo_high_*_ua`` and ``sleep_lo_low_*_ua`` for each block, and gives no figure while 100 uA or more still flows in the copy that slept.
    * - 14
      - The sequencer is co-simulated from its RTL, which draws no current, so its kit cells' leakage was missing from the sleep current.

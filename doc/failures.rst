@@ -38,3 +38,18 @@ LO at the wrong frequency in the IIP3 bench
 
 Power-down bench hung after its transient
    The first power-down bench solved two operating points after its transient. The d_cosim model of the sequencer cannot run a second analysis ("This VVP simulation has already run"), so ngspice stopped there until the time-out. The sleeping state now comes from two copies of the receiver that never wake, driven by the synthesised sequencer, and is read at the operating point that starts the one transient.
+
+Too many devices in the extracted array
+   The extraction keeps every finger of the drawn array as its own device, so the schematic's finger counts (32 fingers of 4 um in each main switch, 2.5 um fingers in the DAC) would have given about 376 devices against the limit of 120. The main switch is now drawn as 8 fingers of 16 um, bits 4 to 1 as 2 fingers each and bit 0 as one 2.5 um finger, which extracts to 104 devices. Wider fingers conduct more per micron, so Rsw at typical fell from 8.2 to 7.0 ohm, and the DAC bits weigh 1, 2, 4.33, 9.37 and 20.1 LSB. The DAC stays monotonic, and the trim search must use these weights.
+
+Phase lines coupled into rf_node
+   The first routing of the array placed rf_node lines between the baseband lines and trunks, which gave 413 fF on rf_node, and the ph1 and ph2 trunks beside rf_node coupled about 17 fF into it against almost none from ph0 and ph3. That imbalance is worth about 18 LSB of LO leakage, more than the trim range. rf_node now has one line per row with 0.8 um clearance, every trunk runs between vss shields, and the Metal1 strips reach only their own line, which leaves 128 fF on rf_node and phase couplings within 0.13 fF of each other.
+
+Uneven phase loads in the array
+   The ph0 line ran nearest the diffusion, so it coupled more to rf_node and to its own baseband net than the other phases. A vss line now separates the diffusion from ph0, and another lies above ph3, so the four phase lines carry 70.6 to 72.3 fF.
+
+DRC at the array's tie ring
+   Tie contacts at the ring corners merged into contact bars (CntB.a, Cnt.b), and a vss via2 over the top tie fell past the end of its trunk (M3.c1). The horizontal tie contacts now start inside the side ties, and the via2 sits on a stacked via1 with a 0.4 um Metal2 pad.
+
+Array bench blind to an open path
+   The first worst-of-four pick in the array bench used conditional branches, and with one path open ngspice printed a worst value taken from the other three. The bench now forms the worst and best paths from abs() expressions over all four, so an open path leaves no figure, and a test runs the deck with resistors in several orders and with one path open.

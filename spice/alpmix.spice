@@ -30,6 +30,19 @@ xbuf_bias bias_en seq_bias_en vdd_logic vss sg13g2_buf_1
 xbuf_drv drv_en seq_drv_en vdd_logic vss sg13g2_buf_2
 xbuf_rst tia_rst seq_tia_rst vdd_logic vss sg13g2_buf_4
 xbuf_ready ready seq_ready vdd_logic vss sg13g2_buf_2
+
+* Estimated loads of the routes between blocks
+cw_en en vss 60f             ; pin to the divider, drivers, bias and sequencer buffer
+cw_bias_en bias_en vss 30f   ; sequencer buffer to the bias block
+cw_drv_en drv_en vss 40f     ; sequencer buffer to the four drivers
+cw_tia_rst tia_rst vss 100f  ; to both TIAs, the rf input and the precharge
+cw_vcm vcm vss 100f          ; wide precharge route to both TIAs and the rf input
+cw_vref vref vss 40f         ; quiet reference to both CMFB amplifiers
+cw_ib_i ib_i vss 30f         ; bias line to the I TIA
+cw_ib_q ib_q vss 30f         ; bias line to the Q TIA
+cw_on on vss 60f             ; enable to both TIAs
+cw_onb onb vss 60f           ; enable to both TIAs
+cw_ready ready vss 30f       ; buffer to the ready pin
 .ends alpmix_analog
 
 * Core with one supply pin a block group, sequencer from its RTL

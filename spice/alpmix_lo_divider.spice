@@ -47,19 +47,21 @@ xfs_fp stop lob ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum
 
 * gate the LO
 * A tri-state inverter has two devices in series on both sides, so it rises and falls alike.
-xgate_p1 gate_pm lo vddsw vddsw sg13_lv_pmos w=2.6u l=0.13u ng=2    ; balanced against the nmos stack
-xgate_p2 clkb0 stop gate_pm vddsw sg13_lv_pmos w=2.6u l=0.13u ng=2  ; enable, same size as the input device
-xgate_n1 clkb0 lo gate_nm vss sg13_lv_nmos w=1u l=0.13u ng=1      ; LO input
-xgate_n2 gate_nm run vss vss sg13_lv_nmos w=1u l=0.13u ng=1       ; enable
+* The enables sit at the rails. Placed at the output, their inner nodes swing with clkb0, share
+* charge into it and kick stop below ground, which skewed the clock duty by up to 68 ps at ss.
+xgate_p1 clkb0 lo gate_pm vddsw sg13_lv_pmos w=10u l=0.13u ng=4    ; sharp clkb0 edges keep the clock duty within 9 ps at every corner
+xgate_p2 gate_pm stop vddsw vddsw sg13_lv_pmos w=14u l=0.13u ng=4  ; enable, wider than the input device so that its drop is small
+xgate_n1 clkb0 lo gate_nm vss sg13_lv_nmos w=4u l=0.13u ng=2       ; LO input
+xgate_n2 gate_nm run vss vss sg13_lv_nmos w=6u l=0.13u ng=2        ; enable, wider than the input device
 xgate_pu clkb0 run vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; parks the clock low when gated
 
 * split the divider clock
 * clkb comes from clkb0 through an always-on pass gate rather than a second inverter, so that it
 * switches with clk and the master and slave latches open alike.
-xck_p clk clkb0 vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2        ; ratio for equal edges
-xck_n clk clkb0 vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1            ; four latch gates
-xckb_n clkb0 vddsw clkb vss sg13_lv_nmos w=1u l=0.13u ng=1        ; delay matched to the clk inverter
-xckb_p clkb0 vss clkb vddsw sg13_lv_pmos w=1u l=0.13u ng=1        ; delay matched to the clk inverter
+xck_p clk clkb0 vddsw vddsw sg13_lv_pmos w=6u l=0.13u ng=3         ; twice the nmos, equal edges
+xck_n clk clkb0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2             ; eight latch gates, 8 um in all
+xckb_n clkb0 vddsw clkb vss sg13_lv_nmos w=2u l=0.13u ng=1         ; clkb within 9 ps of clk at every corner
+xckb_p clkb0 vss clkb vddsw sg13_lv_pmos w=4u l=0.13u ng=1         ; twice the nmos
 xalign_p1 clkb clk vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak cross-coupling pulls the edges together
 xalign_n1 clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-coupling
 xalign_p2 clk clkb vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; weak cross-coupling
@@ -67,26 +69,29 @@ xalign_n2 clk clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-c
 
 * master latch, transparent while clk is low
 * Both sides of each latch are written at once, so true and complement outputs switch together.
-xm_tn dib clkb ma vss sg13_lv_nmos w=0.7u l=0.13u ng=1             ; data gate, overrides the keeper
-xm_tp dib clk ma vddsw sg13_lv_pmos w=0.7u l=0.13u ng=1            ; data gate
-xm_bn di clkb mab vss sg13_lv_nmos w=0.7u l=0.13u ng=1           ; data gate, complement side
-xm_bp di clk mab vddsw sg13_lv_pmos w=0.7u l=0.13u ng=1          ; data gate, complement side
+* The master's nmos gates hang on clkb, which the pass gate drives with a softer rising edge than
+* the clk inverter gives the slave's. They are wider than the slave's so that ma falls as fast as
+* it rises. Equal sizes left dq 13 ps short of half the period at the slow corner.
+xm_tn dib clkb ma vss sg13_lv_nmos w=1.4u l=0.13u ng=1             ; data gate, overrides the keeper
+xm_tp dib clk ma vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, passes the high level as fast as the nmos passes the low
+xm_bn di clkb mab vss sg13_lv_nmos w=1.4u l=0.13u ng=1             ; data gate, complement side
+xm_bp di clk mab vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, complement side
 xm_kp1 mab ma vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
 xm_kn1 mab ma vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 xm_kp2 ma mab vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
 xm_kn2 ma mab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 
 * buffer the master (dq, dqb)
-xym_p dq ma vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a slave gate
-xym_n dq ma vss vss sg13_lv_nmos w=1u l=0.13u ng=1                 ; half the pmos, equal rise and fall
-xymb_p dqb mab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2          ; matches xym_p, equal loads on the four outputs
-xymb_n dqb mab vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; half the pmos, equal rise and fall
+xym_p dq ma vddsw vddsw sg13_lv_pmos w=6u l=0.13u ng=2             ; two nand3 inputs of 6.3 um, a slave gate and 20 fF of route
+xym_n dq ma vss vss sg13_lv_nmos w=3u l=0.13u ng=1                 ; half the pmos, equal rise and fall
+xymb_p dqb mab vddsw vddsw sg13_lv_pmos w=6u l=0.13u ng=2          ; matches xym_p, equal loads on the four outputs
+xymb_n dqb mab vss vss sg13_lv_nmos w=3u l=0.13u ng=1              ; half the pmos, equal rise and fall
 
 * slave latch, transparent while clk is high
-xs_tn dqb clk sa vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; data gate, overrides the keeper
-xs_tp dqb clkb sa vddsw sg13_lv_pmos w=0.5u l=0.13u ng=1          ; data gate
-xs_bn dq clk sab vss sg13_lv_nmos w=0.5u l=0.13u ng=1             ; data gate, complement side
-xs_bp dq clkb sab vddsw sg13_lv_pmos w=0.5u l=0.13u ng=1          ; data gate, complement side
+xs_tn dqb clk sa vss sg13_lv_nmos w=1u l=0.13u ng=1               ; data gate, overrides the keeper
+xs_tp dqb clkb sa vddsw sg13_lv_pmos w=3u l=0.13u ng=1             ; data gate, as the master's
+xs_bn dq clk sab vss sg13_lv_nmos w=1u l=0.13u ng=1                ; data gate, complement side
+xs_bp dq clkb sab vddsw sg13_lv_pmos w=3u l=0.13u ng=1             ; data gate, complement side
 xs_kp1 sab sa vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
 xs_kn1 sab sa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 xs_kp2 sa sab vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
@@ -95,12 +100,13 @@ xs_kn2 sa sab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 * reset the slave to zero
 * The clock is parked low while rst is high, so the master follows and the pair starts from di low, dq low.
 xs_rst sa rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1              ; overrides the 0.3 um keeper
+xs_dummy sab vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1            ; same load on sab as xs_rst puts on sa, keeps di and dib aligned
 
 * buffer the slave (di, dib)
-xys_p dib sa vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2            ; two gate inputs in the driver and a master gate
-xys_n dib sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1                ; half the pmos, equal rise and fall
-xysb_p di sab vddsw vddsw sg13_lv_pmos w=2u l=0.13u ng=2           ; matches xys_p, equal loads on the four outputs
-xysb_n di sab vss vss sg13_lv_nmos w=1u l=0.13u ng=1               ; half the pmos, equal rise and fall
+xys_p dib sa vddsw vddsw sg13_lv_pmos w=6u l=0.13u ng=2            ; as xym_p
+xys_n dib sa vss vss sg13_lv_nmos w=3u l=0.13u ng=1                ; as xym_n
+xysb_p di sab vddsw vddsw sg13_lv_pmos w=6u l=0.13u ng=2           ; as xym_p
+xysb_n di sab vss vss sg13_lv_nmos w=3u l=0.13u ng=1               ; as xym_n
 
 * tap lo_div from di, with equal dummy loads on the other three
 xtap_p tap di vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1        ; light tap
@@ -114,4 +120,35 @@ xdum3_n dum3 dqb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1         ; matches the 
 xdiv_p lo_div tap vddsw vddsw sg13_lv_pmos w=1.2u l=0.13u ng=1    ; drives a buf_1 input and wire
 xdiv_n lo_div tap vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1        ; drives a buf_1 input and wire
 
+* estimated wire loads
+cw_di di vss 20f              ; route to two nand inputs and the master
+cw_dib dib vss 20f            ; route to two nand inputs and the master
+cw_dq dq vss 20f              ; route to two nand inputs and the slave
+cw_dqb dqb vss 20f            ; route to two nand inputs and the slave
+cw_lo_div lo_div vss 10f      ; route to the sequencer's clock buffer
+cw_tap tap vss 1f
+cw_dum1 dum1 vss 1f
+cw_dum2 dum2 vss 1f
+cw_dum3 dum3 vss 1f
+cw_clk clk vss 5f
+cw_clkb clkb vss 5f
+cw_clkb0 clkb0 vss 3f
+cw_gate_pm gate_pm vss 1f
+cw_gate_nm gate_nm vss 1f
+cw_ma ma vss 2f
+cw_mab mab vss 2f
+cw_sa sa vss 2f
+cw_sab sab vss 2f
+cw_lob lob vss 1f
+cw_rst rst vss 3f
+cw_rst_mid rst_mid vss 0.2f
+cw_rst_sw rst_sw vss 1f
+cw_rail_low rail_low vss 1f
+cw_rail_good rail_good vss 1f
+cw_fa fa vss 1f
+cw_fb fb vss 1f
+cw_ff ff vss 1f
+cw_ga ga vss 1f
+cw_run run vss 2f
+cw_stop stop vss 2f
 .ends alpmix_lo_divider

@@ -2,74 +2,160 @@
 
 .subckt alpmix_tia inp inn outp outn vcm vref ib on onb rst vdd vss
 
-* tail bias mirror
-xpbias ib ib vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2            ; 50 uA reference diode
-xpbpu ib on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; parks the bias line at vdd when off
+* Reference diode and line park
+xpref ib ib sref vdd sg13_lv_pmos w=20u l=0.5u ng=4        ; 50 uA unit of every PMOS mirror, 0.16 V Vdsat so the tail fits at ss
+xprefc sref onb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1     ; cut-off at the tail's density, 10 um per 100 uA
+xppark ib on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; parks the gate line at vdd when off
 
-* input pair and tail
-xptcut tcut onb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20      ; 25 mV drop at 1.2 mA
-xptail tail ib tcut vdd sg13_lv_pmos w=320u l=0.3u ng=64       ; 1.2 mA from the 50 uA reference
-xpinp da inp tail vdd sg13_lv_pmos w=400u l=0.3u ng=80         ; 8.5 mS at 0.6 mA
-xpinn db inn tail vdd sg13_lv_pmos w=400u l=0.3u ng=80         ; 8.5 mS at 0.6 mA
+* Fast start
+* While the TIA is held in reset the bias block sends 8x the line current, and
+* D2 takes it at the same density, so the line charges fast and lands on its
+* final voltage. The reset inverter is slowed on purpose: D2 must leave after the
+* boost has stopped, because the reverse order pulls the line down hard.
+xninv rstb rst vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1     ; slow edge, see above
+xpinv rstb rst vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1       ; slow edge, see above
+xpfs1 sfs1 onb vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8     ; two switches in series, each twice the cut-off density
+xpfs2 sfs2 rstb sfs1 vdd sg13_lv_pmos w=80u l=0.13u ng=8   ; second switch, open once reset is released
+xpfsd ib ib sfs2 vdd sg13_lv_pmos w=160u l=0.5u ng=32      ; D2, 8x the reference diode
 
-* first stage loads
-xpnb nb ib vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2               ; 30 uA to the load bias
-xnnb nb nb vss vss sg13_lv_nmos w=2u l=0.5u ng=1               ; load bias diode
-xnla da da vss vss sg13_lv_nmos w=20u l=0.5u ng=10             ; half the current in the diode, first stage gain near 3.5
-xnlb db db vss vss sg13_lv_nmos w=20u l=0.5u ng=10             ; half the current in the diode, first stage gain near 3.5
-xnsa da nb vss vss sg13_lv_nmos w=20u l=0.5u ng=10             ; 0.3 mA source, the other half
-xnsb db nb vss vss sg13_lv_nmos w=20u l=0.5u ng=10             ; 0.3 mA source, the other half
-xnca da onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1             ; clamp keeps the output device off
-xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1             ; clamp keeps the output device off
+* Input pair and tail
+xptailc tcut onb vdd vdd sg13_lv_pmos w=170u l=0.13u ng=17 ; cut-off, 20 mV at 1.7 mA
+xptail tail ib tcut vdd sg13_lv_pmos w=680u l=0.5u ng=68   ; 34x, 1.7 mA for the pair and its replica
+xpinp da inp tail vdd sg13_lv_pmos w=4000u l=0.3u ng=400   ; 1200 um2, weak inversion, 0.84 mA, 21 mS at tt
+xpinn db inn tail vdd sg13_lv_pmos w=4000u l=0.3u ng=400   ; matched half
 
-* output stage
-xnop outp da vss vss sg13_lv_nmos w=24u l=0.5u ng=12           ; 1.2x the diode, 0.36 mA
-xnon outn db vss vss sg13_lv_nmos w=24u l=0.5u ng=12           ; 1.2x the diode, 0.36 mA
-xpocp ocp onb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8          ; cut-off, 15 mV drop
-xpocn ocn onb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8          ; cut-off, 15 mV drop
-xpop outp pcm ocp vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; 2x the CMFB diode
-xpon outn pcm ocn vdd sg13_lv_pmos w=60u l=0.5u ng=12          ; 2x the CMFB diode
+* Start-up clamps
+* A diode from the tail to each first-stage output conducts only if the pair is
+* starved (inputs near vdd), and then lifts da and db so the output stage can
+* pull the outputs back down. In normal operation it sits at 0.13 to 0.2 V.
+xpsua da da tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; sinks most of the tail at 0.6 V when the pair is off
+xpsub db db tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; matched half
 
-* miller compensation
-xccp outp mcp cap_cmim w=20u l=20u                             ; Cc
-xccn outn mcn cap_cmim w=20u l=20u                             ; Cc
-xrzp mcp da vss rsil w=1u l=20u                                ; nulling resistor
-xrzn mcn db vss rsil w=1u l=20u                                ; nulling resistor
+* First stage loads
+xrla da vx vss rppd w=20u l=28.97u                          ; 380 ohm, first stage gain 7 to 9, 0.32 V drop
+xrlb db vx vss rppd w=20u l=28.97u                          ; matched half
+xnca da onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
+xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
 
-* feedback network
-xrfbp outn inp vss rsil w=1u l=712u                            ; RFB 5 kohm
-xrfbn outp inn vss rsil w=1u l=712u                            ; RFB 5 kohm
-xcfbp outn inp cap_cmim w=50u l=50u                            ; CFB, pole on the amplifier pole
-xcfbn outp inn cap_cmim w=50u l=50u                            ; CFB, pole on the amplifier pole
-xcbbp inp vss cap_cmim w=100u l=100u                           ; CBB 15 pF
-xcbbn inn vss cap_cmim w=100u l=100u                           ; CBB 15 pF
+* Common-mode sink
+* A replica of 2% of the pair shares the tail, so the fixed sink follows the
+* tail current and collapses with it when the pair is starved. The trim device
+* carries the last 10%, set by the common-mode loop.
+xprra nf inp tail vdd sg13_lv_pmos w=80u l=0.3u ng=8       ; replica half, 2% of the pair
+xprrb nf inn tail vdd sg13_lv_pmos w=80u l=0.3u ng=8       ; replica half
+xnfr nf nf vss vss sg13_lv_nmos w=4u l=0.5u ng=1            ; 34 uA replica diode
+xnfp nf onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; parks the sink gate low
+xnfx vx nf vss vss sg13_lv_nmos w=200u l=0.5u ng=50         ; 50x, 1.5 mA, low Vdsat for vx near 0.16 V at ff
+xnct vx g vss vss sg13_lv_nmos w=32u l=0.5u ng=4            ; trim, 0.16 mA with its gate near ob at every corner
 
-* common-mode feedback
-xrsp outp cms vss rppd w=0.5u l=57u                            ; 30 kohm sense
-xrsn outn cms vss rppd w=0.5u l=57u                            ; 30 kohm sense
-xcsp outp cms cap_cmim w=10u l=10u                             ; sense lead
-xcsn outn cms cap_cmim w=10u l=10u                             ; sense lead
-xpctcut ctcut onb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2      ; cut-off
-xpctail ctail ib ctcut vdd sg13_lv_pmos w=15u l=0.3u ng=3      ; 75 uA
-xpcs nc1 cms ctail vdd sg13_lv_pmos w=20u l=0.3u ng=4          ; sense side
-xpcr nc2 vref ctail vdd sg13_lv_pmos w=20u l=0.3u ng=4         ; reference side, on the quiet divider
-xnc1 nc1 nc1 vss vss sg13_lv_nmos w=2u l=0.3u ng=1             ; mirror in
-xnc2 nc2 nc2 vss vss sg13_lv_nmos w=2u l=0.3u ng=1             ; balance load
-xncm pcm nc1 vss vss sg13_lv_nmos w=8.4u l=0.3u ng=3           ; 4.2x into the PMOS diode, centres the output CM
-xpcdcut pcd onb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4        ; cut-off
-xpcd pcm pcm pcd vdd sg13_lv_pmos w=30u l=0.5u ng=6            ; sets the output source current
-xpcpu pcm on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; parks the output sources off
+* Output stage
+xnop outp da vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; 0.5 mA, long L for flicker, wide for gm against the source noise
+xnon outn db vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; matched half
+xry vy vss vss rppd w=20u l=8.50u                           ; 114 ohm, lifts da by the share of the load drop the sink needs
+xpocp ocp onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tail's density
+xpocn ocn onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tail's density
+xpop ccp ib ocp vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
+xpon ccn ib ocn vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
+xrd outp outn vss rsil w=2u l=630.42u                       ; 2.2 kohm across the outputs sets the second stage gain near 3
 
-* reset switches
-xnrip inp rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2          ; 120 ohm to vcm
-xnrin inn rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2          ; 120 ohm to vcm
-xnrop outp rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1          ; holds the output at vcm
-xnron outn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1          ; holds the output at vcm
+* Output limiter
+* The cascode gate follows the output common mode slowly. If the outputs rise
+* to where the pair starves, the cascode cuts the sources off and the output
+* stage recovers. In normal operation it only shields the sources.
+xpkp outp kg ccp vdd sg13_lv_pmos w=320u l=0.2u ng=32       ; 0.5 V Vsg at ss leaves the source in saturation
+xpkn outn kg ccn vdd sg13_lv_pmos w=320u l=0.2u ng=32       ; matched half
+xrkp outp kg vss rppd w=0.5u l=96u                          ; 50 kohm, keeps the cascode gates off the sense node
+xrkn outn kg vss rppd w=0.5u l=96u                          ; matched half
 
-* estimated wire loads
-cwip inp vss 50f  ; estimated wire load, baseband route from the switch array
-cwin inn vss 50f  ; estimated wire load, baseband route from the switch array
-cwop outp vss 20f ; estimated wire load, output route
-cwon outn vss 20f ; estimated wire load, output route
+* Miller compensation
+xccp outp mcp cap_cmim w=57.74u l=57.74u                    ; 5 pF, amplifier pole near 10 MHz
+xccn outn mcn cap_cmim w=57.74u l=57.74u                    ; 5 pF
+xrzp mcp da vss rsil w=1u l=47.76u                          ; 340 ohm nulling resistor, above 1/gm of the output stage
+xrzn mcn db vss rsil w=1u l=47.76u                          ; 340 ohm
+
+* Feedback network
+xrfbp outn inp vss rsil w=1u l=864.42u                      ; RFB 6 kohm
+xrfbn outp inn vss rsil w=1u l=864.42u                      ; RFB 6 kohm
+xcfbp outn inp cap_cmim w=43.20u l=43.20u                   ; CFB 2.8 pF, feedback pole on the amplifier pole
+xcfbn outp inn cap_cmim w=43.20u l=43.20u                   ; CFB 2.8 pF
+xcbbp inp vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
+xcbbn inn vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
+
+* Common-mode sense
+xrsp outp cms vss rppd w=0.5u l=19.19u                      ; 10 kohm
+xrsn outn cms vss rppd w=0.5u l=19.19u                      ; 10 kohm
+xcsp outp cms cap_cmim w=18.26u l=18.26u                    ; 0.5 pF lead
+xcsn outn cms cap_cmim w=18.26u l=18.26u                    ; 0.5 pF lead
+
+* Common-mode amplifier
+* During reset the sensed input is swapped for vref, so the amplifier stays
+* balanced while the outputs are held.
+xpctc ctc onb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1        ; cut-off for both 25 uA tails
+xpct1 ct1 ib ctc vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; 0.5x, split tail
+xpct2 ct2 ib ctc vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; 0.5x, split tail
+xrdeg ct1 ct2 vss rppd w=0.5u l=23.08u                      ; 12 kohm, sets the loop's transconductance near 0.12 mS
+xncma cmi rstb cms vss sg13_lv_nmos w=1u l=0.13u ng=1       ; sense input, normal operation
+xncmb cmi rst vref vss sg13_lv_nmos w=1u l=0.13u ng=1       ; sense input during reset
+xpcs g cmi ct1 vdd sg13_lv_pmos w=10u l=0.5u ng=2           ; weak inversion, fits under 0.3 V inputs at ss
+xpcr ob vref ct2 vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; matched half
+xncd ob ob vss vss sg13_lv_nmos w=8u l=2u ng=1              ; long L for output resistance
+xnco g ob vss vss sg13_lv_nmos w=8u l=2u ng=1               ; matched half
+xrcz g cz vss rppd w=0.5u l=15.30u                          ; 8 kohm lag zero
+xccz cz vss cap_cmim w=63.25u l=63.25u                      ; 6 pF, zero at 3.3 MHz
+xngp g onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; parks the trim off
+
+* Loop precharge
+* A replica of the amplifier's diode, at the same density, sets g and the lag
+* capacitor during reset, so the loop starts near its final state.
+xpgb obr ib sgb vdd sg13_lv_pmos w=80u l=0.5u ng=16         ; 4x, 0.2 mA for a fast charge of the 6 pF
+xpgbc sgb rstb sgc vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; switch, open once reset is released
+xpgbo sgc onb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4       ; cut-off
+xngb obr obr vss vss sg13_lv_nmos w=64u l=2u ng=8           ; 8x the amplifier's diode
+xngr1 g rst gpr vss sg13_lv_nmos w=4u l=0.13u ng=1          ; precharge switch
+xngr2 gpr on obr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch, carries the capacitor's charge
+xngr3 cz rst gpr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch for the lag capacitor
+
+* Reset switches
+xnrip inp rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; 120 ohm to vcm
+xnrin inn rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; 120 ohm to vcm
+xnrop outp rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1       ; holds the output at vcm
+xnron outn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1       ; holds the output at vcm
+
+* Estimated wire loads
+cwip inp vss 50f
+cwin inn vss 50f
+cwop outp vss 30f
+cwon outn vss 30f
+cwda da vss 30f
+cwdb db vss 30f
+cwvx vx vss 30f
+cwvy vy vss 20f
+cwtail tail vss 30f
+cwtcut tcut vss 20f
+cwib ib vss 40f
+cwsref sref vss 2f
+cwrstb rstb vss 10f
+cwsfs1 sfs1 vss 10f
+cwsfs2 sfs2 vss 10f
+cwnf nf vss 10f
+cwocp ocp vss 10f
+cwocn ocn vss 10f
+cwccp ccp vss 10f
+cwccn ccn vss 10f
+cwkg kg vss 5f
+cwmcp mcp vss 5f
+cwmcn mcn vss 5f
+cwcms cms vss 5f
+cwcmi cmi vss 2f
+cwctc ctc vss 2f
+cwct1 ct1 vss 3f
+cwct2 ct2 vss 3f
+cwg g vss 5f
+cwob ob vss 3f
+cwcz cz vss 3f
+cwobr obr vss 5f
+cwsgb sgb vss 3f
+cwsgc sgc vss 3f
+cwgpr gpr vss 2f
 
 .ends alpmix_tia

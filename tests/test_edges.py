@@ -13,7 +13,6 @@ from alpmix import edges, runlog  # noqa: E402
 from alpmix.measure import MeasureError  # noqa: E402
 
 import iip3_post  # noqa: E402
-import pdn  # noqa: E402
 import wake_post  # noqa: E402
 
 PERIOD = 2.304e-9
@@ -84,33 +83,6 @@ def write_log(folder, text):
         log.write(text)
 
 
-def sleep_log(high_tia, low_tia):
-    lines = []
-    for level, tia in (("high", high_tia), ("low", low_tia)):
-        for block in pdn.SLEEPING:
-            value = tia if block == "tia" else 1e-7
-            lines.append(f"{level}_{block} = {value:.6e}")
-    return "\n".join(lines) + "\n"
-
-
-def test_sleep_current_of_each_copy():
-    print("sleeping current sums the blocks of each copy")
-    text = sleep_log(3e-6, 1e-6)
-    assert pdn.sleep_current(text, "high")["total"] == pytest.approx(3.5e-6)
-    assert pdn.sleep_current(text, "low")["total"] == pytest.approx(1.5e-6)
-
-
-def test_sleep_current_missing_or_garbled():
-    print("a missing, repeated or garbled block current gives no figure")
-    text = sleep_log(3e-6, 1e-6)
-    with pytest.raises(MeasureError):
-        pdn.sleep_current(text.replace("low_seq", "low_sequence"), "low")
-    with pytest.raises(MeasureError):
-        pdn.sleep_current(text + "low_seq = 2e-7\n", "low")
-    with pytest.raises(MeasureError):
-        pdn.sleep_current(text.replace("high_lo = 1.000000e-07", "high_lo = garbled"), "high")
-
-
 def test_ngspice_seconds(tmp_path):
     print("ngspice time read from the run log, or none")
     write_log(tmp_path, "noise\nTotal analysis time (seconds) = 12.5 \n")
@@ -133,3 +105,115 @@ def test_input_common_mode_at_ready():
     slow = 0.3 - 0.2 * np.exp(-t / 90e-9)
     with pytest.raises(MeasureError):
         wake_post.input_cm_error(t, slow, 200e-9, 18e-9)
+
+
+def four_phases(width, edge, high=1.2):
+    """Four trapezoidal phases a quarter period apart, in the order ph0 to ph3, width at half swing."""
+    t = np.arange(0, 12 * PERIOD, 0.5e-12)
+    waves = []
+    for index in range(4):
+        local = (t - index * PERIOD / 4) % PERIOD
+        up = np.clip(local / edge, 0, 1)
+        down = np.clip((width + edge - local) / edge, 0, 1)
+        waves.append(high * np.minimum(up, down))
+    return t, waves
+
+
+def test_gap_at_half_swing_and_at_a_high_threshold():
+    print("gap of abutting phases is zero at half swing and a ramp fraction at 0.85")
+    quarter = PERIOD / 4
+    edge = 100e-12
+    t, waves = four_phases(quarter, edge)
+    gap = edges.gaps(t, waves[0], waves[1], 0.6, 5e-9, 25e-9)
+    assert gap == pytest.approx(np.zeros_like(gap), abs=1e-12)
+
+    # The fall crosses 85% 35 ps before its midpoint and the rise 35 ps after
+    gap = edges.gaps(t, waves[0], waves[1], 0.85 * 1.2, 5e-9, 25e-9)
+    assert gap == pytest.approx(np.full_like(gap, 70e-12), abs=1e-12)
+
+
+def test_gap_sign_of_an_overlap():
+    print("a later fall reads as a negative gap, in every successive pair")
+    quarter = PERIOD / 4
+    t, waves = four_phases(quarter + 20e-12, 40e-12)
+    for index in range(4):
+        gap = edges.gaps(t, waves[index], waves[(index + 1) % 4], 0.6, 5e-9, 25e-9)
+        assert gap == pytest.approx(np.full_like(gap, -20e-12), abs=1e-12)
+
+
+def test_gap_at_the_end_of_the_record():
+    print("an overlap whose fall lies past the end of the record is left out")
+    quarter = PERIOD / 4
+    t, waves = four_phases(quarter + 20e-12, 40e-12)
+    rise = edges.crossings(t, waves[1], 0.6, True)[-1]
+    end = t <= rise + 10e-12
+    gap = edges.gaps(t[end], waves[0][end], waves[1][end], 0.6, 5e-9, t[end][-1])
+    assert gap.size == 9
+    assert gap == pytest.approx(np.full_like(gap, -20e-12), abs=1e-12)
+
+
+def test_gap_refuses_phases_out_of_order():
+    print("swapped or non-successive phases give no gap")
+    t, waves = four_phases(PERIOD / 4 - 40e-12, 40e-12)
+    with pytest.raises(MeasureError):
+        edges.gaps(t, waves[1], waves[0], 0.6, 5e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        edges.gaps(t, waves[0], waves[2], 0.6, 5e-9, 25e-9)
+
+
+def test_gap_of_a_dead_phase():
+    print("a flat trailing phase gives no gap")
+    t, waves = four_phases(PERIOD / 4 - 40e-12, 40e-12)
+    with pytest.raises(MeasureError):
+        edges.gaps(t, waves[0], np.zeros_like(t), 0.6, 5e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        edges.gaps(t[:-1], waves[0], waves[1], 0.6, 5e-9, 25e-9)
+
+
+def test_ramp_of_a_linear_edge():
+    print("10 to 90% ramp of a 100 ps rise and a 50 ps fall")
+    t = np.arange(0, 12 * PERIOD, 0.5e-12)
+    local = t % PERIOD
+    x = 1.2 * np.minimum(np.clip(local / 100e-12, 0, 1), np.clip((1e-9 + 50e-12 - local) / 50e-12, 0, 1))
+    rising = edges.ramps(t, x, 0.0, 1.2, 5e-9, 25e-9, True)
+    falling = edges.ramps(t, x, 0.0, 1.2, 5e-9, 25e-9, False)
+    assert rising == pytest.approx(np.full_like(rising, 80e-12), abs=1e-12)
+    assert falling == pytest.approx(np.full_like(falling, 40e-12), abs=1e-12)
+    assert edges.worst_ramp(t, x, 0.0, 1.2, 5e-9, 25e-9) == pytest.approx(80e-12, abs=1e-12)
+    assert edges.worst_ramp(t, 1.2 - x, 0.0, 1.2, 5e-9, 25e-9) == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_plateaus_ignore_a_miller_kick():
+    print("settled levels of a 0.1 to 1.05 V pulse with a 0.1 V kick before its fall")
+    t, x = phase_wave(540e-12, high=0.95)
+    x = x + 0.1
+    local = t % PERIOD
+    x[(local > 0.65e-9) & (local < 0.7e-9)] += 0.1
+    low, high = edges.plateaus(t, x, 0.5, 5e-9, 40e-9)
+    assert low == pytest.approx(0.1, abs=1e-6)
+    assert high == pytest.approx(1.05, abs=1e-6)
+    assert edges.high_level(t, x, 0.5, 5e-9, 40e-9) == pytest.approx(1.15, abs=1e-6)
+    assert edges.worst_ramp(t, x, low, high, 5e-9, 40e-9) == pytest.approx(40e-12, abs=1e-12)
+
+
+def test_ramp_of_a_flat_or_garbled_wave():
+    print("flat wave, empty swing or non-finite level give no ramp")
+    t = np.linspace(0, 50e-9, 1001)
+    with pytest.raises(MeasureError):
+        edges.worst_ramp(t, np.zeros_like(t), 0.0, 1.2, 0, 50e-9)
+    t, x = phase_wave(540e-12)
+    with pytest.raises(MeasureError):
+        edges.worst_ramp(t, x, 1.2, 0.0, 5e-9, 40e-9)
+    with pytest.raises(MeasureError):
+        edges.worst_ramp(t, x, 0.0, float("nan"), 5e-9, 40e-9)
+
+
+def test_duty_error_of_a_clock():
+    print("duty error of a clock 20 ps long, then 20 ps short")
+    period = PERIOD / 2
+    t = np.arange(0, 20 * period, 0.5e-12)
+    for error in (20e-12, -20e-12):
+        x = np.where(t % period < period / 2 + error, 1.2, 0.0)
+        assert edges.duty_error(t, x, 0.6, 2e-9, 20e-9) == pytest.approx(error, abs=1e-12)
+    with pytest.raises(MeasureError):
+        edges.duty_error(t, np.zeros_like(t), 0.6, 2e-9, 20e-9)

@@ -145,13 +145,13 @@ def test_window_start_and_worst():
 
 # wake rule
 
-def wake_waves(ready_at=184e-9, gates_on=True, current=6e-3):
+def wake_waves(ready_at=184e-9, gates_on=True, current=6e-3, tau_idd=20e-9, tau_vcm=15e-9):
     t = np.arange(0, 400e-9, 0.05e-9)
     ripple = np.sin(2 * np.pi * F_LO * t)
     active = t > 5e-9
-    idd = np.where(active, current * (1 - np.exp(-(t - 5e-9) / 20e-9)), 0.0) * (1 + 0.2 * ripple)
+    idd = np.where(active, current * (1 - np.exp(-(t - 5e-9) / tau_idd)), 0.0) * (1 + 0.2 * ripple)
     released = t > 83e-9
-    vcm = 0.3 + np.where(released, 0.02 * np.exp(-(t - 83e-9) / 15e-9), 0.02) + 0.002 * ripple
+    vcm = 0.3 + np.where(released, 0.02 * np.exp(-(t - 83e-9) / tau_vcm), 0.02) + 0.002 * ripple
     ready = np.where(t > ready_at, 1.2, 0.0)
     gates = []
     for phase in range(4):
@@ -160,10 +160,16 @@ def wake_waves(ready_at=184e-9, gates_on=True, current=6e-3):
     return t, vcm, idd, ready, gates
 
 
-def expected_wake():
+def expected_wake(tau=15e-9):
     # The trailing 8-period average of the exponential reaches 5 mV later than the waveform does.
-    span, tau = 8 * PERIOD, 15e-9
+    span = 8 * PERIOD
     return 83e-9 + span + tau * math.log(0.02 * tau * (1 - math.exp(-span / tau)) / span / 0.005) - 5e-9
+
+
+def expected_current_wake(tau):
+    # The trailing average of I(1 - exp(-t/tau)) lies I tau (exp(span/tau) - 1) exp(-t/tau) / span below I.
+    span = 8 * PERIOD
+    return tau * math.log(tau * (math.exp(span / tau) - 1) / span / 0.02)
 
 
 def test_wake_time_of_a_live_receiver():
@@ -171,6 +177,16 @@ def test_wake_time_of_a_live_receiver():
     t, vcm, idd, ready, gates = wake_waves()
     figure = wake_time(t, vcm, idd, ready, gates, 5e-9, 6.4e-3, PERIOD)
     assert figure == pytest.approx(expected_wake(), abs=1e-9)
+
+
+@pytest.mark.parametrize("tau_idd, tau_vcm", [(30e-9, 3e-9), (3e-9, 30e-9)])
+def test_wake_time_follows_whichever_settles_last(tau_idd, tau_vcm):
+    print(f"wake_time with the current settling in {tau_idd * 1e9:.0f} ns and the common mode in {tau_vcm * 1e9:.0f} ns")
+    t, vcm, idd, ready, gates = wake_waves(ready_at=250e-9, tau_idd=tau_idd, tau_vcm=tau_vcm)
+    figure = wake_time(t, vcm, idd, ready, gates, 5e-9, 6.4e-3, PERIOD)
+    current, common = expected_current_wake(tau_idd), expected_wake(tau_vcm)
+    assert abs(current - common) > 20e-9
+    assert figure == pytest.approx(max(current, common), abs=1e-9)
 
 
 def test_dead_receiver_gives_no_wake_figure():

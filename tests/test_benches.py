@@ -1,0 +1,237 @@
+"""Tests of the bench figures on synthetic tables"""
+
+import cmath
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+from alpmix import measure  # noqa: E402
+from alpmix.measure import MeasureError  # noqa: E402
+
+import leak_post  # noqa: E402
+import pdn  # noqa: E402
+import tone_post  # noqa: E402
+
+VDD = 1.2
+F_LO = 867.84e6 / 2
+PERIOD = 1 / F_LO
+
+
+def gates(t, start=80e-9, width=0.25, edge=50e-12, gap=10e-12):
+    """Four phases in the order ph0 to ph3 from start on, with linear edges of the given 0 to 100% time.
+
+    Each pulse is a quarter period wide at half swing, less the gap to the next phase.
+    """
+    columns = {}
+    for index in range(4):
+        local = np.mod(t - index * PERIOD / 4, PERIOD)
+        high = width * PERIOD - gap
+        up = np.clip(local / edge + 0.5, 0, 1)
+        down = np.clip((high - local) / edge + 0.5, 0, 1)
+        wave = VDD * np.minimum(up, down)
+        wave = np.maximum(wave, VDD * np.clip((local - PERIOD) / edge + 0.5, 0, 1))
+        columns[f"ph{index}"] = np.where(t > start, wave, 0.0)
+    return columns
+
+
+# tone bench
+
+def tone_table(z_load=40 + 20j, gain_db=30.0, iq_sign=1, drop=None):
+    """A tone run into a known load, with I and Q of a known gain and sideband."""
+    t = np.arange(0, tone_post.T_END + 1e-12, 5e-12)
+    emf = 4e-3
+    v_port = emf * z_load / (z_load + tone_post.R_SOURCE)
+    phase = 2 * np.pi * tone_post.F_RF * t
+    out = abs(v_port) * 10 ** (gain_db / 20)
+    turn = 2 * np.pi * tone_post.F_IF * t
+    table = {
+        "time": t,
+        "rf_src": emf * np.cos(phase),
+        "rf": np.real(v_port * np.exp(1j * phase)),
+        "out_ip": 0.3 + out / 2 * np.cos(turn),
+        "out_in": 0.3 - out / 2 * np.cos(turn),
+        "out_qp": 0.3 + iq_sign * out / 2 * np.sin(turn),
+        "out_qn": 0.3 - iq_sign * out / 2 * np.sin(turn),
+        "ready": np.where(t > 190e-9, VDD, 0.0),
+        "idd": np.full_like(t, 5e-3),
+        "supply": np.full_like(t, VDD),
+        "threshold": np.full_like(t, 0.75 * VDD),
+        **gates(t),
+    }
+    if drop:
+        del table[drop]
+    return measure.Table(table)
+
+
+def test_tone_figures_of_a_known_load():
+    print("tone figures: 40 + j20 ohm load, 30 dB gain, upper sideband")
+    figures = tone_post.tone_figures(tone_table())
+    gamma = abs((40 + 20j - 50) / (40 + 20j + 50))
+    assert figures["zin_re_ohm"] == pytest.approx(40.0, abs=0.05)
+    assert figures["zin_im_ohm"] == pytest.approx(20.0, abs=0.05)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(gamma), abs=0.02)
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.01)
+    assert figures["irr_db"] > 60
+    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    for index in range(4):
+        assert figures[f"ph{index}_width_ps"] == pytest.approx(PERIOD / 4 * 1e12 - 10, abs=0.5)
+
+    # The 0.75 threshold adds half the 50 ps edge to the 10 ps gap at half swing
+    assert figures["gap_max_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["gap_min_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["ramp_ps"] == pytest.approx(40, abs=0.5)
+    assert figures["threshold_v"] == pytest.approx(0.9)
+
+
+def test_tone_figures_of_a_capacitive_load_and_low_gain():
+    print("tone figures: 60 - j35 ohm load, 24 dB gain")
+    figures = tone_post.tone_figures(tone_table(60 - 35j, 24.0))
+    assert figures["zin_re_ohm"] == pytest.approx(60.0, abs=0.05)
+    assert figures["zin_im_ohm"] == pytest.approx(-35.0, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(24.0, abs=0.01)
+
+
+def test_tone_figures_with_i_and_q_swapped():
+    print("tone figures: Q leading I reads as the lower sideband")
+    figures = tone_post.tone_figures(tone_table(iq_sign=-1))
+    assert figures["irr_db"] < -60
+    assert figures["gain_db"] == pytest.approx(30.0, abs=0.01)
+
+
+@pytest.mark.parametrize("column", ["rf", "rf_src", "out_qn", "ready", "ph2", "idd", "threshold"])
+def test_tone_figures_with_a_missing_column(column):
+    print(f"tone figures without {column}")
+    with pytest.raises(MeasureError):
+        tone_post.tone_figures(tone_table(drop=column))
+
+
+def test_tone_figures_with_late_ready():
+    print("tone figures with ready inside the window")
+    table = tone_table()
+    table["ready"] = np.where(table["time"] > 400e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        tone_post.tone_figures(table)
+
+
+# leak bench
+
+def leak_table(amplitude=200e-6, ready_at=200e-9, gates_start=80e-9, drop=None):
+    t = np.arange(0, leak_post.T_END + 1e-12, 10e-12)
+    table = {
+        "time": t,
+        "rf": amplitude * np.cos(2 * np.pi * leak_post.F_LO * t + 0.7) + 1e-3 * np.sin(2 * np.pi * 2 * F_LO * t),
+        "ready": np.where(t > ready_at, VDD, 0.0),
+        "supply": np.full_like(t, VDD),
+        **gates(t, gates_start),
+    }
+    if drop:
+        del table[drop]
+    return measure.Table(table)
+
+
+def test_leak_of_a_known_tone():
+    print("leakage of a 200 uV LO tone beside a 1 mV second harmonic")
+    figures = leak_post.leak_figures(leak_table())
+    assert figures["leak_amplitude_uv"] == pytest.approx(200.0, rel=1e-3)
+    assert figures["untrimmed_dbm"] == pytest.approx(10 * math.log10(200e-6 ** 2 / 100 / 1e-3), abs=0.01)
+    assert leak_post.leak_figures(leak_table(amplitude=100e-6))["untrimmed_dbm"] == pytest.approx(
+        figures["untrimmed_dbm"] - 6.02, abs=0.01)
+
+
+def test_leak_needs_ready_gates_and_columns():
+    print("leakage with late ready, still gates or a missing column gives no figure")
+    with pytest.raises(MeasureError):
+        leak_post.leak_figures(leak_table(ready_at=300e-9))
+    with pytest.raises(MeasureError):
+        leak_post.leak_figures(leak_table(gates_start=400e-9))
+    for column in ("rf", "ph3", "supply"):
+        with pytest.raises(MeasureError):
+            leak_post.leak_figures(leak_table(drop=column))
+
+
+# power-down bench
+
+def sleep_table(high_tia=3e-6, low_tia=1e-6, drift=0.0, drop=None):
+    t = np.linspace(0, 1e-6, 501)
+    table = {"time": t}
+    for level, tia in (("high", high_tia), ("low", low_tia)):
+        for block in pdn.SLEEPING:
+            value = tia if block == "tia" else 1e-7
+            table[f"{level}_{block}"] = np.full_like(t, value) + drift * t / t[-1]
+    if drop:
+        del table[drop]
+    return measure.Table(table)
+
+
+def test_sleep_current_of_each_copy():
+    print("sleeping current sums the blocks of each copy at the end of the run")
+    table = sleep_table()
+    assert pdn.sleep_current(table, "high")["total"] == pytest.approx(3.5e-6)
+    assert pdn.sleep_current(table, "low")["total"] == pytest.approx(1.5e-6)
+    assert pdn.sleep_current(table, "low")["tia"] == pytest.approx(1e-6)
+
+
+def test_sleep_current_still_drifting_or_missing():
+    print("a drifting copy or a missing block current gives no figure")
+    with pytest.raises(MeasureError):
+        pdn.sleep_current(sleep_table(drift=2e-6), "high")
+    with pytest.raises(MeasureError):
+        pdn.sleep_current(sleep_table(drop="low_seq"), "low")
+
+
+def wake_table(residual=1e-6, ready=True):
+    t = np.linspace(0, 240e-9, 4801)
+    on = (t > 5e-9) & (t < pdn.T_SLEEP)
+    table = {"time": t, "supply": np.full_like(t, VDD),
+             "ready": np.where((t > 190e-9) & (t < pdn.T_SLEEP) & ready, VDD, 0.0)}
+    for number, block in enumerate(pdn.WAKING):
+        table[f"i_{block}"] = np.where(on, (number + 1) * 1e-3, residual)
+    return measure.Table(table)
+
+
+def test_shutdown_of_the_waking_copy():
+    print("waking copy: active current, then every block off")
+    figures = pdn.shutdown(wake_table())
+    assert figures["active_ma"] == pytest.approx(15.0, rel=1e-6)
+    assert figures["shutdown_ua"] == pytest.approx(5.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        pdn.shutdown(wake_table(residual=30e-6))
+    with pytest.raises(MeasureError):
+        pdn.shutdown(wake_table(ready=False))
+
+
+def test_log_with_a_fallback_operating_point():
+    print("a transient operating point or an error in the log gives no figure")
+    pdn.check_log("Initial Transient Solution\nTotal analysis time (seconds) = 1\n", "deck")
+    with pytest.raises(MeasureError):
+        pdn.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "deck")
+    with pytest.raises(MeasureError):
+        pdn.check_log("Error: no such vector\n", "deck")
+
+
+def test_cosim_link(tmp_path):
+    print("the sequencer model is linked into the run folder")
+    target = tmp_path / "Build" / "Sequencer.vvp"
+    target.parent.mkdir()
+    target.write_text("vvp")
+    line = f'.model seq d_cosim simulation="ivlng" sim_args=["{target}"] delay=20p\n'
+    linked = pdn.link_cosim(line, str(tmp_path))
+    assert 'sim_args=["./cosim_sequencer.vvp"]' in linked
+    assert os.path.realpath(tmp_path / "cosim_sequencer.vvp") == str(target)
+    assert pdn.link_cosim(".option num_threads=1\n", str(tmp_path)) == ".option num_threads=1\n"
+    with pytest.raises(MeasureError):
+        pdn.link_cosim(line.replace("Sequencer", "Missing"), str(tmp_path))
+
+
+def test_phasor_of_a_complex_load_by_hand():
+    print("port phasors of a known complex load")
+    z_load = 30 - 10j
+    v_port = 4e-3 * z_load / (z_load + 50)
+    i_port = (4e-3 - v_port) / 50
+    assert measure.zin(v_port, i_port) == pytest.approx(z_load)
+    assert cmath.phase(measure.zin(v_port, i_port)) < 0
