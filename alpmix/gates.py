@@ -36,3 +36,16 @@ def gate_timing(data, threshold, t0, t1):
     figures["ramp_ps"] = max(edges.worst_ramp(t, data[name], lows[name], highs[name], t0, t1)
                              for name in PHASES) * 1e12
     return figures
+
+
+def check_swing(data, vdd, t0):
+    """Fail unless each of the four gates swings at least half the supply from t0 on.
+
+    Benches that start the core awake have no ready to show that the LO reached the switches.
+    """
+    t = data["time"]
+    for name in PHASES:
+        wave = data[name][t >= t0]
+        swing = wave.max() - wave.min() if wave.size else 0.0
+        if swing < vdd / 2:
+            raise MeasureError(f"{name} swings only {swing:.3f} V")

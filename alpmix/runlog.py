@@ -4,7 +4,7 @@ import os
 import re
 import sys
 
-from alpmix.measure import MeasureError
+from alpmix.measure import MeasureError, read_table
 
 
 def run_folder():
@@ -22,6 +22,16 @@ def ngspice_seconds(folder):
     if not found:
         raise MeasureError("no rusage line in the run log")
     return float(found[-1])
+
+
+def table_figures(table, figures, digits=4):
+    """Return a bench's post-step: read its wrdata table from the run folder and print its figures."""
+    def step(folder):
+        path = os.path.join(folder, table)
+        print(f"reading {path}")
+        for name, value in figures(read_table(path)).items():
+            print(f"{name} = {value:.{digits}f}")
+    return step
 
 
 def post(figures):

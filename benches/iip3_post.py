@@ -6,10 +6,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from alpmix import edges, measure, runlog  # noqa: E402
+from alpmix import gates, measure, runlog  # noqa: E402
 
 F_IF = 4e6
-T_END = 460e-9
+T_END = 300e-9
 BLOCKER_EMF = 112.5e-3
 PILOT_EMF = 6.325e-3
 
@@ -24,10 +24,11 @@ def main(folder):
     data = measure.read_table(os.path.join(folder, "iip3.dat"))
     t = data["time"]
     vdd = float(data["supply"][-1])
+    # One IF period at the end of the run; the core starts awake (benches/awake.inc)
     t0 = measure.window_start(T_END, F_IF)
-    ready_at = edges.crossings(t, data["ready"], vdd / 2, True)
-    if ready_at.size == 0 or ready_at[0] >= t0:
-        raise measure.MeasureError("ready did not rise before the window")
+    if t[-1] < T_END - 1e-12:
+        raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the window does")
+    gates.check_swing(data, vdd, t0)
 
     # Separate the IM3 product and the pilot by sideband
     i_out = data["out_ip"] - data["out_in"]

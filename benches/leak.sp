@@ -1,29 +1,30 @@
 Alpmix LO leakage bench
 .include $ROOT/spice/alpmix.spice
-.include $ROOT/benches/fixture.inc
-.option num_threads=1
-
-* Enable at 5 ns from an en-low operating point
-ven en 0 pwl(0 0 5n 0 5.05n {vdd})
+.include $ROOT/benches/awake.inc
+* KLU solves the whole receiver about a tenth faster than the default solver
+.option num_threads=1 klu
 
 * Quiet antenna
 vrf rf_src 0 0
 rrf rf_src rf 50
 
+* The receiver starts awake with the LO still, and the window is the last 22 LO periods. In three
+* mismatch samples at typical, windows ending at 100, 120 and 130 ns read within 0.35 dB of each
+* other, and one sample still drifted by about 0.1 dB in 10 ns: close enough for the untrimmed
+* figure, to be looked at again for the trimmed one.
 .control
-save v(rf) v(ready) v(vdd) v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3)
-tran 50p 260n
+save v(rf) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+tran 50p 130n
 rusage time
 let rf = v(rf)
-let ready = v(ready)
-let ph0 = v(xdut.xanalog.ph0)
-let ph1 = v(xdut.xanalog.ph1)
-let ph2 = v(xdut.xanalog.ph2)
-let ph3 = v(xdut.xanalog.ph3)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
 let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata leak.dat rf ready ph0 ph1 ph2 ph3 supply
+wrdata leak.dat rf ph0 ph1 ph2 ph3 supply
 .endc
 .end

@@ -5,10 +5,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from alpmix import edges, measure, runlog  # noqa: E402
+from alpmix import gates, measure, runlog  # noqa: E402
 
 F_LO = 867.84e6 / 2
-T_END = 260e-9
+T_END = 130e-9
 PERIODS = 22
 
 
@@ -17,16 +17,12 @@ def leak_figures(data):
     t = data["time"]
     vdd = float(data["supply"][-1])
 
-    # Window whole LO periods after ready
+    # Window whole LO periods at the end of the run, once the switching has settled
+    # The core starts awake (benches/awake.inc), so the gates must be seen to swing.
     t0 = T_END - PERIODS / F_LO
-    ready_at = edges.crossings(t, data["ready"], vdd / 2, True)
-    if ready_at.size == 0 or ready_at[0] >= t0:
-        raise measure.MeasureError("ready did not rise before the window")
-    for index in range(4):
-        name = f"ph{index}"
-        swing = data[name][t >= t0].max() - data[name][t >= t0].min()
-        if swing < vdd / 2:
-            raise measure.MeasureError(f"{name} swings only {swing:.3f} V")
+    if t[-1] < T_END - 1e-12:
+        raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the window does")
+    gates.check_swing(data, vdd, t0)
 
     # Take the LO fundamental at the port
     leak = measure.phasor(t, data["rf"], F_LO, t0, T_END)
@@ -35,12 +31,5 @@ def leak_figures(data):
             "untrimmed_dbm": measure.dbm(abs(leak))}
 
 
-def main(folder):
-    print(f"reading {folder}/leak.dat")
-    data = measure.read_table(os.path.join(folder, "leak.dat"))
-    for name, value in leak_figures(data).items():
-        print(f"{name} = {value:.3f}")
-
-
 if __name__ == "__main__":
-    runlog.post(main)
+    runlog.post(runlog.table_figures("leak.dat", leak_figures, 3))

@@ -2,7 +2,8 @@ Alpmix power-down bench, sleeping copies
 .include $ROOT/spice/alpmix.spice
 .include $ROOT/build/alpmix_sequencer_cells.spice
 .include $ROOT/benches/sources.inc
-.option num_threads=1
+* KLU solves the whole receiver about a tenth faster than the default solver
+.option num_threads=1 klu
 
 * Sleeping receiver with the sequencer as synthesised kit cells
 .subckt sleeper lo_level vdd

@@ -1,7 +1,8 @@
 Alpmix power-down bench, waking copy
 .include $ROOT/spice/alpmix.spice
 .include $ROOT/benches/fixture.inc
-.option num_threads=1
+* KLU solves the whole receiver about a tenth faster than the default solver
+.option num_threads=1 klu
 
 * Wake at 5 ns and sleep again at 210 ns
 ven en 0 pwl(0 0 5n 0 5.05n {vdd} 210n {vdd} 210.05n 0)

@@ -21,6 +21,14 @@ rsp sp bb_ip 2
 rsn sn bb_in 2
 xtia_i bb_ip bb_in out_ip out_in vcm vref ib_i on onb rst vdd 0 alpmix_tia
 
+* Switch array's baseband side with its gates low, from the extracted array
+cswp bb_ip 0 0.28p
+cswn bb_in 0 0.28p
+
+* Differential test current for Zbb, idle until its own run
+izp 0 bb_ip dc 0 ac 0
+izn bb_in 0 dc 0 ac 0
+
 * Q TIA as the other load of the bias block
 rqp cm bb_qp 2
 rqn cm bb_qn 2
@@ -52,6 +60,7 @@ set tail_q = $&tail_q_ma
 echo "tianoise: open-loop gain"
 ac dec 40 100k 1g
 let gain_db = db(v(out_ip,out_in))
+* meas prints a0_db and pole_hz itself, so they are not echoed again below.
 let a0_db = -1e9
 let pole_hz = -1
 meas ac a0_db find gain_db at=100k
@@ -65,9 +74,6 @@ if pole_hz < 0
   echo "tianoise: error, amplifier pole not measured"
   quit 1
 end
-let pole_mhz = pole_hz/1e6
-set a0 = $&a0_db
-set pole = $&pole_mhz
 
 echo "tianoise: noise at 2 MHz"
 noise v(out_ip,out_in) vd dec 10 2e6 2e7 1
@@ -196,8 +202,30 @@ echo "rest_pct = $&rest_pct"
 echo "flicker_pct = $&flicker_pct"
 echo "tail_i_ma = $tail_i"
 echo "tail_q_ma = $tail_q"
-echo "a0_db = $a0"
-echo "pole_mhz = $pole"
+
+* Measure Zbb per node at 4 MHz
+* The drive is lifted, so the inputs see only the TIA, its feedback and the array's side.
+echo "tianoise: input impedance at 4 MHz"
+alter rsp = 1e9
+alter rsn = 1e9
+alter vd acmag=0
+alter izp acmag=1
+alter izn acmag=1
+ac lin 1 4e6 4e6
+let zbb_re_ohm = -1
+let zbb_im_ohm = 0
+let zbb_re_ohm = real((v(bb_ip)-v(bb_in))/2)
+let zbb_im_ohm = imag((v(bb_ip)-v(bb_in))/2)
+if zbb_re_ohm < 10
+  echo "tianoise: error, no input impedance measured"
+  quit 1
+end
+if zbb_re_ohm > 1e4
+  echo "tianoise: error, the TIA does not close its loop"
+  quit 1
+end
+echo "zbb_re_ohm = $&zbb_re_ohm"
+echo "zbb_im_ohm = $&zbb_im_ohm"
 rusage time
 .endc
 .end

@@ -1,7 +1,8 @@
 Alpmix tone bench
 .include $ROOT/spice/alpmix.spice
 .include $ROOT/benches/fixture.inc
-.option num_threads=1
+* KLU solves the whole receiver about a tenth faster than the default solver
+.option num_threads=1 klu
 
 * Enable at 5 ns from an en-low operating point
 ven en 0 pwl(0 0 5n 0 5.05n {vdd})

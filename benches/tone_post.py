@@ -66,12 +66,5 @@ def tone_figures(data):
     return figures
 
 
-def main(folder):
-    print(f"reading {folder}/tone.dat")
-    data = measure.read_table(os.path.join(folder, "tone.dat"))
-    for name, value in tone_figures(data).items():
-        print(f"{name} = {value:.4f}")
-
-
 if __name__ == "__main__":
-    runlog.post(main)
+    runlog.post(runlog.table_figures("tone.dat", tone_figures, 4))

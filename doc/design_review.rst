@@ -98,3 +98,83 @@ Second review of the plan
      - Blocks power_down (false pass)
      - The sequencer is synthesised to kit cells by ``make``. The sleeping copies in the pdn bench are driven by that netlist, so its supply current in reset at the same corner is part of the figure.
      - The pdn bench (``sleep_lo_*_seq_ua``).
+
+Review of the first release
+---------------------------
+
+The first release was simulated at three corners, and its circuits, benches and measurement code were then read and rerun against the specification. Each finding below was shown by a run or by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The TIA measured 4.84, 4.27 and 5.40 nV/√Hz at 2 MHz (typical, slow, fast), which the four-path noise equation turns into 7.5 to 8.9 dB. Flicker was 56% of the noise power, and the first stage gained only about 3.5, so its loads and the second stage added half as much again as the input pair.
+     - Blocks noise_figure
+     - A PMOS pair of 1200 um² a device at 0.83 mA, rppd loads for a first-stage gain of 7 to 9, a 1.5 um long NMOS second stage, and CMFB that trims only a tenth of an accurate sink.
+     - The ``tianoise`` bench at three corners prints ``vn_2mhz_nv`` and its split.
+   * - 16
+     - The TIA tail mirror's reference diode had no cut-off device while the tail had one, so the tail current ran from 0.91 to 1.49 mA across the corners, and the CMFB tail had the same flaw.
+     - Degrades noise, power and match
+     - Every reference carries a source-side cut-off device at the density of its outputs, and the mirrors are cascoded.
+     - ``tianoise`` prints the tail current of each TIA at three corners.
+   * - 17
+     - S11 was limited by a capacitive Zin (51 − j33 ohm at typical, 72 − j40 ohm at slow), not by its real part.
+     - Blocks s11 at slow (0.06 dB left)
+     - The tone bench prints ``zin_re_ohm`` and ``zin_im_ohm``, and tianoise prints Zbb at 4 MHz. The DC block doubles to 84 pF, and CFB falls to 1.0 pF, so that the amplifier's inductive input offsets the 34 pF of each baseband node and Zbb stays within 15 degrees of real at every corner.
+     - The tone bench at three corners on the extracted array, and the crossed corners.
+   * - 18
+     - The gap between phases came from a slowed driver rise, 95 ps at slow, so no switch conducted for about a fifth of the period there, and the gain at slow was 25.44 dB.
+     - Blocks gain at slow
+     - NAND3 gating with the static enable at the bottom of the stack and inverter chains sized for the array's 0.31 pF a phase. The gap is set by the logic and measured at the switch threshold from a replica of a main-switch finger.
+     - The tone and lopath benches print ``gap_max_ps``, ``gap_min_ps``, ``ramp_ps`` and ``threshold_v``, and lopath runs at the crossed corners.
+   * - 19
+     - The divider, the bias block and the top level carried no wire loads on di, dib, dq, dqb, lo_div, tia_rst, vcm, vref, ib_i, ib_q, on and onb.
+     - Degrades every figure
+     - Estimated loads on every net of those blocks and on the routes between blocks.
+     - Reading of the netlists; every bench simulates them.
+   * - 20
+     - The sleeping current came from an operating point, and a failed one falls back to a transient operating point without failing the bench, while finding 13 said it came from a transient.
+     - Risks a false pass of power_down
+     - The sleeping copies run a 1 us transient from their operating point, the figure is read at its end, and the bench fails when ngspice reports a transient operating point or the last tenth still drifts.
+     - ``pdn`` at the fast corner, and ``tests/test_benches.py`` for the log check and the drift check.
+   * - 21
+     - The wake rule's max() could be replaced by the common-mode time alone and every test still passed, and no test reached the arithmetic of the tone, leak and power-down post-steps.
+     - Risks a false pass of wake_up and of the tone rows
+     - Known-answer tests where the supply current settles last and where the common mode does, and the post-steps' arithmetic moved into functions tested on synthetic tables (a known complex load and gain, I and Q swapped, missing columns).
+     - ``tests/test_measure.py`` and ``tests/test_benches.py``.
+   * - 22
+     - ``make run`` stopped with make's error 2 on a fresh clone, because ``signoff sim`` exits 1 while the model_agreement row has no figure, and it ran tone and wake one after the other.
+     - Blocks the first use
+     - ``make run`` runs tone and wake side by side, reads gain, S11 and wake-up time from the run's table, and fails only when one of them is missing.
+     - ``make run`` in a fresh clone with an empty HOME.
+   * - 23
+     - The sequencer's synthesis script named the kit's install path, and the power-down bench handed the sequencer's model to d_cosim by an absolute path, whose case ngspice lowers.
+     - Breaks on another machine
+     - The synthesis script reads ``$PDK_ROOT``, and the bench links the model into its run folder.
+     - ``tests/test_benches.py`` (the link), and CI.
+   * - 24
+     - The CPU time of the whole CI run was not bounded, and CI may run on 2 cores with a 120-minute limit.
+     - Risks a red CI run
+     - Windows no longer than their rows need (tone 460 ns, wake 300 ns), the KLU solver in the transient benches, and the leak and IIP3 benches started from the operating point of the awake core (130 and 300 ns), since their figures are steady-state ones and each wake-up through the sequencer's counts cost 200 ns of a whole-receiver transient. A limit of 180 CPU minutes for the whole run.
+     - The user time of each CI run, recorded with each release.
+   * - 25
+     - A TIA current source sized for 0.9 mA a side within 0.18 V of headroom at slow carries about 5.5 pF of gate, which the bias line's current charges in about 125 ns, and its cut-off device leaks 9 to 11 uA at fast.
+     - Blocks wake_up and power_down
+     - A fast start sends eight times the line current into an eight-fold diode while the TIA is held in reset and stops at its release, and the cut-off devices sit at equal density on the source side.
+     - ``wake`` at slow (``input_cm_error_mv``), and ``pdn`` at fast with the current of each block.
+   * - 26
+     - The gap at the switch threshold is the logic gap plus (2x − 1) times the ramp, so a window of −10 to 40 ps at every corner holds only with fast ramps.
+     - Blocks gain at slow, degrades IRR at fast
+     - Gap and ramp are measured at the threshold of a main-switch replica at every corner, and the drivers are sized for the array's real load.
+     - ``tone`` at three corners and ``lopath`` at nine.
+   * - 27
+     - Zbb of about 240 ohm with about 34 pF a node filters a 20 MHz blocker by less than 2 dB, so two −30 dBm blockers exceed the output swing.
+     - Blocks the oob_iip3 stretch row
+     - None in this release. A class-AB output stage or more baseband capacitance, traded against the match, waits until the specification's rows stand.
+     - ``iip3`` at typical (stretch, printed).

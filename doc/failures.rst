@@ -53,3 +53,57 @@ DRC at the array's tie ring
 
 Array bench blind to an open path
    The first worst-of-four pick in the array bench used conditional branches, and with one path open ngspice printed a worst value taken from the other three. The bench now forms the worst and best paths from abs() expressions over all four, so an open path leaves no figure, and a test runs the deck with resistors in several orders and with one path open.
+
+Noisy diode loads in the TIA
+   At the slow corner the first-stage outputs can reach only 0.66 V, so NMOS diode loads added about 45% of the input pair's noise. The loads are now rppd resistors to a common node, which gives a first-stage gain of 7 to 9.
+
+TIA stuck with its outputs at vdd
+   The input common mode follows the output through RFB, so a fixed current sink let the pair starve and stay there. A sink that mirrors a 2% replica of the pair, diode clamps from the tail to the first-stage outputs and a cascode limiter on the output sources now bring it back from any starting state.
+
+Offset against speed in the common-mode loop
+   A proportional CMFB left tens of millivolts of offset, and a lag-compensated one took about 1 us to recover from the reset. The loop now trims only 10% of an accurate fixed sink, its amplifier and lag capacitor are precharged from a replica during reset, and its input is switched to vref while the outputs are held.
+
+Slow CMFB precharge
+   Precharging the lag capacitor through its zero resistor took 50 ns (R times C). The capacitor node is now precharged directly.
+
+Wide single fingers
+   A 60 um single-finger PMOS gave 2 uA in place of 150 uA, outside the range where the model behaves. Fingers of the TIA and bias are now at most 10 um wide.
+
+ibias switch off at the slow corner
+   An NMOS switch in the ibias path, with its source near 0.7 V, turned off at ss, 1.08 V. The pin rose to 0.99 V and only 5 uA flowed. The switch is now a transmission gate.
+
+Mirror currents moved with the line voltage
+   Cut-off devices on the drain side sat at other gate voltages than those of the outputs, and channel-length modulation gave ±7% as the TIA bias line swings from 0.45 to 0.85 V. The cut-off devices now sit on the source side at equal density, and the mirrors are cascoded, which holds the currents within ±1% of each other.
+
+Fast start out of order
+   A resistor pull-down missed its target density by 30%, a boost stage with unequal finger widths ran 16% high, and when the extra diode left before the boost stopped the gate line fell by about 60 mV. The boost now uses equal fingers and two series switches at twice the cut-off density, and the TIA's reset inverter is slowed on purpose so that the extra diode leaves last.
+
+Poles in the common-mode loop
+   The output cascode gates loaded the CMFB sense node and made a pole near 8 MHz, and an L = 2 um trim device made another near 20 MHz with the lag resistor. The cascode gates are now fed through 50 kohm resistors, and the trim device is 0.5 um long.
+
+Slow gate ramps from NAND2 and NOR2 gating
+   Gating each phase with a NAND2 and a NOR2 put series PMOS devices in the rising path, which gave gate ramps of 105 to 140 ps and overlaps of 50 to 90 ps at half swing. Each phase is now a NAND3 with the static enable at the bottom of the stack, followed by inverters at a fan-out of about 3.
+
+Divider clock skewed by its LO gate
+   The tri-state LO gate had its enables next to the output, so its inner node shared charge into clkb0 and kicked the stop net 0.37 V below ground. The clock edges slowed to 140 to 240 ps and the clock duty moved by 37 ps at typical and 68 ps at slow. The enables now sit at the rails, and the duty error is within 9 ps.
+
+Unequal I and Q gaps from the latches
+   With equal master and slave pass gates, dq stayed high 13 to 18 ps short of half a period at slow, because the master's NMOS is gated by the softer clkb edge, and the I-edge and Q-edge gaps differed by up to 11 ps. The master's NMOS is now 1.4 um against 1.0 um in the slave, with a dummy load on sab, and the gaps agree within 2 ps.
+
+Strong final stage behind a slow front end
+   A 100 um final stage still gave 71 ps ramps at slow, because the divider outputs, with 140 ps edges under the larger NAND load, slowed every stage. The divider buffers are now sized up and the chain keeps a fan-out of about 3 throughout.
+
+Gap lost at the end of the record
+   With an overlap, the fall that matches the last rise could lie past the end of the record, and the gap measurement failed. Rises within an eighth of a period of either end are now left out.
+
+Ramp levels from pulse peaks
+   The next stage's Miller kick lifts a gate about 60 mV above its rail at slow, which inflated the high level taken from pulse peaks and so the 10 to 90% levels. The levels are now the settled middle of each pulse and of each gap.
+
+Slow gate ramps at the slow corner
+   The first NAND3 drivers, with a 66/30 um output stage behind 23/9 um, gave 76 ps ramps (10 to 90%) at the slow corner, and the divider's LO gate passed a rise-fall skew to the I and Q phase widths, which differed by up to 29 ps at ff and 1.08 V. The output stage is now 92/38 um behind a 42/18 um stage, the decoupling of the switched rail doubles to 44 pF, and the divider's LO gate is three times larger with latch data gates matched to their clock edges. The lopath bench reads 45 / 58 / 37 ps ramps at typical / slow / fast, with phase widths within 6 ps of each other at slow and 8 ps at fast. The LO path draws 2.1 mA at typical against a plan of 1.0 mA for the drivers.
+
+Capacitive Zbb at the fast corner
+   With CFB at 2.8 pF, whose pole sat on the amplifier's, Zbb at 4 MHz was 346 - j109 ohm at fast, and the tone bench on the extracted array read S11 of -9.37 dB there (Zin 47.2 - j35.0 ohm). The amplifier's roll-off makes its input inductive, and the 34 pF on each input node makes it capacitive; the larger the real part, the more the node capacitance turns it. CFB is now 1.0 pF, which leaves Zbb at 273 - j3, 197 + j11 and 403 - j50 ohm (typical, slow, fast) and the DM loop 63 to 71 degrees of margin. At 0.7 pF the margin fell to 56 degrees at slow.
+
+Benches over the CPU budget
+   With the larger TIA, the drawn array and the stronger drivers, a receiver transient costs about 2.9 s of CPU per simulated ns, and the ten leakage samples, each waking the receiver through 200 ns of sequencer counts, alone took about 110 CPU minutes. The leakage and IIP3 benches now start from the operating point of the awake core with the sequencer's outputs tied, since their figures are steady-state ones; the wake-up stays judged by the wake, tone and pdn benches, which run the sequencer.

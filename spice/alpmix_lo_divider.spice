@@ -38,10 +38,10 @@ xfm_fn ff lob fa vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
 xfm_fp ff lo fa vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1            ; minimum
 xfs_tn fb lob ga vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
 xfs_tp fb lo ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1            ; minimum
-xfs1_p run ga vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1       ; minimum inverter
-xfs1_n run ga vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1           ; minimum inverter
-xfs2_p stop run vddsw vddsw sg13_lv_pmos w=0.6u l=0.13u ng=1      ; drives the gate enables
-xfs2_n stop run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          ; drives the gate enables
+xfs1_p run ga vddsw vddsw sg13_lv_pmos w=1.8u l=0.13u ng=1       ; drives 18 um of enable gate within a quarter LO period at ss
+xfs1_n run ga vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1           ; half the pmos
+xfs2_p stop run vddsw vddsw sg13_lv_pmos w=1.8u l=0.13u ng=1      ; drives 42 um of enable gate within a quarter LO period at ss
+xfs2_n stop run vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1          ; half the pmos
 xfs_fn stop lo ga vss sg13_lv_nmos w=0.3u l=0.13u ng=1             ; minimum
 xfs_fp stop lob ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum
 
@@ -49,10 +49,14 @@ xfs_fp stop lob ga vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1          ; minimum
 * A tri-state inverter has two devices in series on both sides, so it rises and falls alike.
 * The enables sit at the rails. Placed at the output, their inner nodes swing with clkb0, share
 * charge into it and kick stop below ground, which skewed the clock duty by up to 68 ps at ss.
-xgate_p1 clkb0 lo gate_pm vddsw sg13_lv_pmos w=10u l=0.13u ng=4    ; sharp clkb0 edges keep the clock duty within 9 ps at every corner
-xgate_p2 gate_pm stop vddsw vddsw sg13_lv_pmos w=14u l=0.13u ng=4  ; enable, wider than the input device so that its drop is small
-xgate_n1 clkb0 lo gate_nm vss sg13_lv_nmos w=4u l=0.13u ng=2       ; LO input
-xgate_n2 gate_nm run vss vss sg13_lv_nmos w=6u l=0.13u ng=2        ; enable, wider than the input device
+* The slave toggles on LO rising edges and the master on falling ones, so a rise-fall skew of
+* this gate reaches the I/Q phase widths twice over. The pass gate that makes clkb adds its own
+* skew to it instead of cancelling it, so the gate is made fast: at a third of this size the
+* I and Q widths differed by up to 27 ps at ff_low.
+xgate_p1 clkb0 lo gate_pm vddsw sg13_lv_pmos w=30u l=0.13u ng=12   ; short edges, little rise-fall skew to pass on to the I/Q widths
+xgate_p2 gate_pm stop vddsw vddsw sg13_lv_pmos w=42u l=0.13u ng=12 ; enable, wider than the input device so that its drop is small
+xgate_n1 clkb0 lo gate_nm vss sg13_lv_nmos w=12u l=0.13u ng=6      ; LO input, rises and falls with xgate_p1
+xgate_n2 gate_nm run vss vss sg13_lv_nmos w=18u l=0.13u ng=6       ; enable, wider than the input device
 xgate_pu clkb0 run vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1   ; parks the clock low when gated
 
 * split the divider clock
@@ -69,12 +73,12 @@ xalign_n2 clk clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-c
 
 * master latch, transparent while clk is low
 * Both sides of each latch are written at once, so true and complement outputs switch together.
-* The master's nmos gates hang on clkb, which the pass gate drives with a softer rising edge than
-* the clk inverter gives the slave's. They are wider than the slave's so that ma falls as fast as
-* it rises. Equal sizes left dq 13 ps short of half the period at the slow corner.
-xm_tn dib clkb ma vss sg13_lv_nmos w=1.4u l=0.13u ng=1             ; data gate, overrides the keeper
+* The data gates on clkb (master nmos, slave pmos) see the softer edges of the pass gate and are
+* a little wider than their partners on clk, so that every output rises and falls alike. The
+* match is steep: 0.2 um on the master nmos moves dq's rise against its fall by 8 ps at ss.
+xm_tn dib clkb ma vss sg13_lv_nmos w=1.1u l=0.13u ng=1             ; data gate on clkb, dq rises and falls within 1 ps of di
 xm_tp dib clk ma vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, passes the high level as fast as the nmos passes the low
-xm_bn di clkb mab vss sg13_lv_nmos w=1.4u l=0.13u ng=1             ; data gate, complement side
+xm_bn di clkb mab vss sg13_lv_nmos w=1.1u l=0.13u ng=1             ; data gate, complement side
 xm_bp di clk mab vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, complement side
 xm_kp1 mab ma vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
 xm_kn1 mab ma vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
@@ -89,9 +93,9 @@ xymb_n dqb mab vss vss sg13_lv_nmos w=3u l=0.13u ng=1              ; half the pm
 
 * slave latch, transparent while clk is high
 xs_tn dqb clk sa vss sg13_lv_nmos w=1u l=0.13u ng=1               ; data gate, overrides the keeper
-xs_tp dqb clkb sa vddsw sg13_lv_pmos w=3u l=0.13u ng=1             ; data gate, as the master's
+xs_tp dqb clkb sa vddsw sg13_lv_pmos w=3.1u l=0.13u ng=1           ; data gate on clkb, di rises and falls within 1 ps of dq
 xs_bn dq clk sab vss sg13_lv_nmos w=1u l=0.13u ng=1                ; data gate, complement side
-xs_bp dq clkb sab vddsw sg13_lv_pmos w=3u l=0.13u ng=1             ; data gate, complement side
+xs_bp dq clkb sab vddsw sg13_lv_pmos w=3.1u l=0.13u ng=1           ; data gate, complement side
 xs_kp1 sab sa vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
 xs_kn1 sab sa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1            ; weak keeper
 xs_kp2 sa sab vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
@@ -132,9 +136,9 @@ cw_dum2 dum2 vss 1f
 cw_dum3 dum3 vss 1f
 cw_clk clk vss 5f
 cw_clkb clkb vss 5f
-cw_clkb0 clkb0 vss 3f
-cw_gate_pm gate_pm vss 1f
-cw_gate_nm gate_nm vss 1f
+cw_clkb0 clkb0 vss 5f
+cw_gate_pm gate_pm vss 2f
+cw_gate_nm gate_nm vss 2f
 cw_ma ma vss 2f
 cw_mab mab vss 2f
 cw_sa sa vss 2f
@@ -149,6 +153,6 @@ cw_fa fa vss 1f
 cw_fb fb vss 1f
 cw_ff ff vss 1f
 cw_ga ga vss 1f
-cw_run run vss 2f
-cw_stop stop vss 2f
+cw_run run vss 4f
+cw_stop stop vss 4f
 .ends alpmix_lo_divider

@@ -76,8 +76,12 @@ xrzn mcn db vss rsil w=1u l=47.76u                          ; 340 ohm
 * Feedback network
 xrfbp outn inp vss rsil w=1u l=864.42u                      ; RFB 6 kohm
 xrfbn outp inn vss rsil w=1u l=864.42u                      ; RFB 6 kohm
-xcfbp outn inp cap_cmim w=43.20u l=43.20u                   ; CFB 2.8 pF, feedback pole on the amplifier pole
-xcfbn outp inn cap_cmim w=43.20u l=43.20u                   ; CFB 2.8 pF
+* The amplifier's roll-off makes its input inductive at 4 MHz, and the 34 pF on each input node
+* makes it capacitive. CFB is sized so that the two nearly cancel and Zbb stays close to real at
+* every corner, since its reactance reaches the RF port through the mixer. At 2.8 pF Zbb was
+* 346 - j109 ohm at fast and S11 -9.4 dB there; at 0.7 pF the DM loop kept only 56 deg at slow.
+xcfbp outn inp cap_cmim w=25.80u l=25.80u                   ; CFB 1.0 pF, feedback pole at 26 MHz, above the amplifier pole
+xcfbn outp inn cap_cmim w=25.80u l=25.80u                   ; CFB 1.0 pF
 xcbbp inp vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
 xcbbn inn vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
 

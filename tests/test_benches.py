@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
-from alpmix import measure  # noqa: E402
+from alpmix import measure, runlog  # noqa: E402
 from alpmix.measure import MeasureError  # noqa: E402
 
 import leak_post  # noqa: E402
@@ -120,12 +120,11 @@ def test_tone_figures_with_late_ready():
 
 # leak bench
 
-def leak_table(amplitude=200e-6, ready_at=200e-9, gates_start=80e-9, drop=None):
-    t = np.arange(0, leak_post.T_END + 1e-12, 10e-12)
+def leak_table(amplitude=200e-6, gates_start=20e-9, t_end=None, drop=None):
+    t = np.arange(0, (t_end or leak_post.T_END) + 1e-12, 10e-12)
     table = {
         "time": t,
         "rf": amplitude * np.cos(2 * np.pi * leak_post.F_LO * t + 0.7) + 1e-3 * np.sin(2 * np.pi * 2 * F_LO * t),
-        "ready": np.where(t > ready_at, VDD, 0.0),
         "supply": np.full_like(t, VDD),
         **gates(t, gates_start),
     }
@@ -143,12 +142,12 @@ def test_leak_of_a_known_tone():
         figures["untrimmed_dbm"] - 6.02, abs=0.01)
 
 
-def test_leak_needs_ready_gates_and_columns():
-    print("leakage with late ready, still gates or a missing column gives no figure")
-    with pytest.raises(MeasureError):
-        leak_post.leak_figures(leak_table(ready_at=300e-9))
+def test_leak_needs_gates_a_whole_run_and_columns():
+    print("leakage with still gates, a short run or a missing column gives no figure")
     with pytest.raises(MeasureError):
         leak_post.leak_figures(leak_table(gates_start=400e-9))
+    with pytest.raises(MeasureError):
+        leak_post.leak_figures(leak_table(t_end=leak_post.T_END - 5e-9))
     for column in ("rf", "ph3", "supply"):
         with pytest.raises(MeasureError):
             leak_post.leak_figures(leak_table(drop=column))
@@ -235,3 +234,14 @@ def test_phasor_of_a_complex_load_by_hand():
     i_port = (4e-3 - v_port) / 50
     assert measure.zin(v_port, i_port) == pytest.approx(z_load)
     assert cmath.phase(measure.zin(v_port, i_port)) < 0
+
+
+def test_table_figures_prints_each_figure(tmp_path, capsys):
+    print("a post-step reads its table from the run folder and prints its figures")
+    (tmp_path / "bench.dat").write_text("time a\n0 1.5\n1e-9 2.5\n")
+    step = runlog.table_figures("bench.dat", lambda data: {"last_a": data["a"][-1], "mean_a": 2.0}, 2)
+    step(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "last_a = 2.50\n" in out and "mean_a = 2.00\n" in out
+    with pytest.raises(MeasureError):
+        runlog.table_figures("missing.dat", lambda data: {}, 2)(str(tmp_path))
