@@ -1,9 +1,9 @@
 Gain and S11 at the slow corner
 ===============================
 
-At the slow corner (ss, 1.08 V, -40 C) the tone bench reads a conversion gain below the specification's 26 dB, with S11 close to its -9 dB limit. At typical both hold with margin. This record keeps each attempt with the run that measured it.
+Closed in the second release: the gain at the slow corner is above the specification's 26 dB with S11 well below its -9 dB limit, on the extracted switch array. This record keeps each attempt with the run that measured it.
 
-The cause is the input impedance. It rises from 61 ohm at typical to 82 ohm at slow, so less RF current reaches the TIAs for the same port voltage. The switch gates reach only 1.08 V against a source at VCM of 0.27 V and a threshold near 0.62 V, so each switch conducts only near the top of its gate pulse, and the TIA feedback resistors (rsil) are 10% lower at -40 C.
+The cause was the input impedance. It rose from 61 ohm at typical to 82 ohm at slow, so less RF current reached the TIAs for the same port voltage. The switch gates reached only 1.08 V against a source at VCM of 0.27 V and a threshold near 0.62 V, so each switch conducted only near the top of its gate pulse, and the TIA feedback resistors (rsil) are 10% lower at -40 C.
 
 Attempt 1: first cut
    Main switch 128 um (ng 32), DAC at code 16, RFB 4.9 kohm at typical. ``signoff run signoff/alpmix.toml`` at commit "Fix the sequencer reset in co-simulation, the IIP3 bench LO and the CMFB reference" gave 25.46 dB and -9.06 dB at slow (zin_ohm 81.9), and 28.14 dB and -10.10 dB at typical.
@@ -14,5 +14,5 @@ Attempt 2: main switch doubled
 Attempt 1 again, with the sleeping rail clamped
    The rail clamp that lets the slow operating point converge was added between the two runs. The clean-clone CI run at commit 863bb3b gave 25.44 dB and -9.06 dB at slow (zin_ohm 81.95). This is not counted as an attempt on the row, because the clamp acts only in sleep.
 
-Next step
-   Raise the switch overdrive at slow, either by a lower VCM with the TIA re-biased for it or by a driver whose non-overlap gap does not widen at slow (95 ps at slow against 18 ps at fast). Both belong to the second release, which closes the corners.
+Attempt 3: gap set by the logic, TIA redesigned, array drawn
+   NAND3 gating whose gap at the switch threshold is 31 ps at slow, gate ramps of 59 ps there, RFB 6 kohm with an amplifier gain of 22 to 28, CFB 1.0 pF and an 84 pF DC block, on the extracted array. ``signoff sim signoff/alpmix.toml tone --corner typical,slow,fast`` on the tree of commit fe774a4 gave 31.43 dB and -13.12 dB at slow (Zin 46.0 - j21.4 ohm), 30.97 dB and -12.26 dB at typical, and 28.48 dB and -10.43 dB at fast. The row is met.
