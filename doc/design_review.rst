@@ -178,3 +178,8 @@ The first release was simulated at three corners, and its circuits, benches and 
      - Blocks the oob_iip3 stretch row
      - None in this release. A class-AB output stage or more baseband capacitance, traded against the match, waits until the specification's rows stand.
      - ``iip3`` at typical (stretch, printed).
+   * - 28
+     - At the crossed corner ff, 1.08 V, 105 C with the passives at bcs, the TIA's open-loop gain falls to 19.5 dB (26.9 at typical, 23.6 at the locked fast corner), Zbb rises to 554 − j181 ohm, and the tone bench on the extracted array reads Zin 62.8 − j49.5 ohm, S11 −7.6 dB and a gain of 24.6 dB, against −9 and 26 at the locked corners. The other five crossed corners meet every row.
+     - Misses gain and s11 at a corner that the specification's ranges allow but do not lock
+     - None in this release. A TIA whose open-loop gain holds within a few dB from ss and −40 C to ff, 1.08 V and 105 C is needed; the row stays listed in ``signoff/pending`` as ``crossed_ff_low`` and its analysis is in doc/attempts/crossed_ff_low.rst.
+     - ``make crossed`` (doc/crossed_corners.rst).

@@ -107,3 +107,6 @@ Capacitive Zbb at the fast corner
 
 Benches over the CPU budget
    With the larger TIA, the drawn array and the stronger drivers, a receiver transient costs about 2.9 s of CPU per simulated ns, and the ten leakage samples, each waking the receiver through 200 ns of sequencer counts, alone took about 110 CPU minutes. The leakage and IIP3 benches now start from the operating point of the awake core with the sequencer's outputs tied, since their figures are steady-state ones; the wake-up stays judged by the wake, tone and pdn benches, which run the sequencer.
+
+TIA gain collapse at ff, 1.08 V, 105 C
+   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. The gain rests on resistor loads in both stages, and transconductance and resistance are both lowest at that corner. Not fixed in this release: the case is listed in signoff/pending (crossed_ff_low) with its analysis in doc/attempts/crossed_ff_low.rst.

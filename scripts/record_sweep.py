@@ -1,5 +1,7 @@
 """Write the figures of a signoff sim run as reStructuredText tables"""
 
+import glob
+import os
 import re
 import subprocess
 import sys
@@ -28,6 +30,34 @@ def read_runs(log_path):
     if not runs:
         raise SystemExit(f"{log_path}: no bench summary lines")
     return runs
+
+
+def read_rows(log_path):
+    """The judgement of each row, as signoff sim printed it, with its spread over the runs."""
+    with open(log_path) as log:
+        return [line.strip()[len("row "):] for line in log if line.startswith("row ")]
+
+
+def last_line(log_path):
+    """The last line that signoff sim printed, which names the views it simulated."""
+    with open(log_path) as log:
+        lines = [line.strip() for line in log if line.strip()]
+    return lines[-1] if lines else ""
+
+
+def extracted_cells(last):
+    """Cells that the runs simulated from an extraction, read from the cell files in the run folders."""
+    match = re.search(r"runs in (\S+)$", last)
+    if not match:
+        return []
+    names = set()
+    for path in glob.glob(os.path.join(match.group(1), "*", "*", "cells.spice")):
+        with open(path) as cells:
+            for line in cells:
+                found = re.match(r"^\* (\w+), extracted by", line)
+                if found:
+                    names.add(found.group(1))
+    return sorted(names)
 
 
 def table(bench, corners, results):
@@ -70,6 +100,17 @@ def main(title, log_path, command):
              f"run on commit {commit or 'unknown'} and its working tree. Do not edit it by hand.", ""]
     for bench, results in runs.items():
         lines += table(bench, corners, results)
+    rows = read_rows(log_path)
+    if rows:
+        lines += ["Rows", "----", "", "Each row of the configuration, judged by signoff sim over these runs. Its words "
+                  "'on the schematic' stand for any run of signoff sim; the views of the blocks are in the "
+                  "last line of its log, which follows the rows.", ""]
+        lines += [f"- {row}" for row in rows]
+        last = last_line(log_path)
+        extracted = extracted_cells(last)
+        lines += ["", f"Last line of the log: {last}", "",
+                  "Simulated from their extraction, by the cell files of the run folders: "
+                  + (", ".join(extracted) if extracted else "none") + ".", ""]
     print("\n".join(lines))
 
 

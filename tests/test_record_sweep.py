@@ -36,3 +36,21 @@ def test_read_runs_of_an_empty_log(tmp_path):
     path.write_text("Not a sign-off.\n")
     with pytest.raises(SystemExit):
         record_sweep.read_runs(str(path))
+
+
+def test_rows_keep_their_judgement_and_spread(tmp_path):
+    print("the row lines of the log are kept as signoff printed them")
+    path = tmp_path / "sweep.log"
+    path.write_text(LOG)
+    assert record_sweep.read_rows(str(path)) == [
+        "gain, met on the schematic: 27.5 dB (at least 26) at ss_high"]
+
+
+def test_extracted_cells_from_the_run_folders(tmp_path):
+    print("the cells marked as extracted in the run folders are named, and none without a folder")
+    folder = tmp_path / "spec" / "tone" / "sf"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench tone\n* alpmix_switch_array, extracted by Magic\n")
+    last = f"Not a sign-off. Schematic of alpmix_tia; runs in {tmp_path / 'spec'}"
+    assert record_sweep.extracted_cells(last) == ["alpmix_switch_array"]
+    assert record_sweep.extracted_cells("Not a sign-off.") == []
