@@ -12,11 +12,12 @@ vrf2 rf_src2 rf_src sin(0 {blocker_emf} {f_carrier+36e6} 0 0 0)
 vrf3 rf_src3 rf_src2 sin(0 {pilot_emf} {f_carrier-4e6} 0 0 0)
 rrf rf_src3 rf 50
 
-* The receiver starts awake with the LO still, so the window of one IF period at the end starts
-* 50 ns in; in a run to 350 ns at typical, windows ending at 290 to 350 ns read within 0.2 dB.
+* The bench wakes the core at 1 ns and releases the TIA reset at 50 ns (benches/awake.inc), and
+* the window is the last IF period. In a run to 400 ns at typical, windows ending at 330 to 400 ns
+* read within 0.3 dB of each other.
 .control
 save v(rf) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-tran 50p 300n
+tran 50p 350n
 rusage time
 let rf = v(rf)
 let out_ip = v(out_ip)

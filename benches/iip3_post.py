@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import gates, measure, runlog  # noqa: E402
 
 F_IF = 4e6
-T_END = 300e-9
+T_END = 350e-9
 BLOCKER_EMF = 112.5e-3
 PILOT_EMF = 6.325e-3
 
@@ -24,7 +24,7 @@ def main(folder):
     data = measure.read_table(os.path.join(folder, "iip3.dat"))
     t = data["time"]
     vdd = float(data["supply"][-1])
-    # One IF period at the end of the run; the core starts awake (benches/awake.inc)
+    # One IF period at the end of the run; the bench wakes the core by sources (benches/awake.inc)
     t0 = measure.window_start(T_END, F_IF)
     if t[-1] < T_END - 1e-12:
         raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the window does")

@@ -8,13 +8,13 @@ Alpmix LO leakage bench
 vrf rf_src 0 0
 rrf rf_src rf 50
 
-* The receiver starts awake with the LO still, and the window is the last 22 LO periods. In three
-* mismatch samples at typical, windows ending at 100, 120 and 130 ns read within 0.35 dB of each
-* other, and one sample still drifted by about 0.1 dB in 10 ns: close enough for the untrimmed
-* figure, to be looked at again for the trimmed one.
+* The bench wakes the core at 1 ns and releases the TIA reset at 50 ns (benches/awake.inc), and
+* the window is the last 22 LO periods. In six mismatch samples at typical, windows ending at 150
+* to 200 ns read within 0.35 dB of each other: close enough for the untrimmed figure, to be looked
+* at again for the trimmed one.
 .control
 save v(rf) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-tran 50p 130n
+tran 50p 180n
 rusage time
 let rf = v(rf)
 let ph0 = v(xdut.ph0)

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import gates, measure, runlog  # noqa: E402
 
 F_LO = 867.84e6 / 2
-T_END = 130e-9
+T_END = 180e-9
 PERIODS = 22
 
 
@@ -18,7 +18,8 @@ def leak_figures(data):
     vdd = float(data["supply"][-1])
 
     # Window whole LO periods at the end of the run, once the switching has settled
-    # The core starts awake (benches/awake.inc), so the gates must be seen to swing.
+    # The bench wakes the core by sources (benches/awake.inc), with no ready to read, so the gates
+    # must be seen to swing.
     t0 = T_END - PERIODS / F_LO
     if t[-1] < T_END - 1e-12:
         raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the window does")

@@ -161,7 +161,7 @@ The first release was simulated at three corners, and its circuits, benches and 
    * - 24
      - The CPU time of the whole CI run was not bounded, and CI may run on 2 cores with a 120-minute limit.
      - Risks a red CI run
-     - Windows no longer than their rows need (tone 460 ns, wake 300 ns), the KLU solver in the transient benches, and the leak and IIP3 benches started from the operating point of the awake core (130 and 300 ns), since their figures are steady-state ones and each wake-up through the sequencer's counts cost 200 ns of a whole-receiver transient. A limit of 180 CPU minutes for the whole run.
+     - Windows no longer than their rows need (tone 460 ns, wake 300 ns), the KLU solver in the transient benches, and the leak and IIP3 benches woken by sources in 50 ns rather than through the sequencer's 200 ns of counts, since their figures are steady-state ones, and the bridge that clocks the co-simulated sequencer doubles a run's time points. A limit of 180 CPU minutes for the whole run.
      - The user time of each CI run, recorded with each release.
    * - 25
      - A TIA current source sized for 0.9 mA a side within 0.18 V of headroom at slow carries about 5.5 pF of gate, which the bias line's current charges in about 125 ns, and its cut-off device leaks 9 to 11 uA at fast.

@@ -106,7 +106,10 @@ Capacitive Zbb at the fast corner
    With CFB at 2.8 pF, whose pole sat on the amplifier's, Zbb at 4 MHz was 346 - j109 ohm at fast, and the tone bench on the extracted array read S11 of -9.37 dB there (Zin 47.2 - j35.0 ohm). The amplifier's roll-off makes its input inductive, and the 34 pF on each input node makes it capacitive; the larger the real part, the more the node capacitance turns it. CFB is now 1.0 pF, which leaves Zbb at 273 - j3, 197 + j11 and 403 - j50 ohm (typical, slow, fast) and the DM loop 63 to 71 degrees of margin. At 0.7 pF the margin fell to 56 degrees at slow.
 
 Benches over the CPU budget
-   With the larger TIA, the drawn array and the stronger drivers, a receiver transient costs about 2.9 s of CPU per simulated ns, and the ten leakage samples, each waking the receiver through 200 ns of sequencer counts, alone took about 110 CPU minutes. The leakage and IIP3 benches now start from the operating point of the awake core with the sequencer's outputs tied, since their figures are steady-state ones; the wake-up stays judged by the wake, tone and pdn benches, which run the sequencer.
+   With the larger TIA, the drawn array and the stronger drivers, a receiver transient costs about 2.5 s of CPU per simulated ns, and the ten leakage samples, each waking the receiver through 200 ns of sequencer counts, alone took about 110 CPU minutes. Half of the time points of a run through the sequencer come from the bridge that hands lo_div to the co-simulated RTL: a 140 ns run took 16,201 time points with it and 7,956 with the sequencer's outputs from sources. The leakage and IIP3 benches now wake the analog core from sources (en, bias_en and drv_en at 1 ns, the TIA reset released at 50 ns), since their figures are steady-state ones; the wake-up stays judged by the wake, tone and pdn benches, which run the sequencer.
+
+Awake operating point without convergence
+   The first version of those benches started from the operating point of the awake core. It converged at typical without mismatch and in three samples, but in the CI run it failed with 'timestep too small' in two of ten samples (4 and 6), which left the untrimmed leakage of those samples unmeasured. The benches now start from the sleeping operating point, which converges in every run so far, and wake the core by sources.
 
 TIA gain collapse at ff, 1.08 V, 105 C
    The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. The gain rests on resistor loads in both stages, and transconductance and resistance are both lowest at that corner. Not fixed in this release: the case is listed in signoff/pending (crossed_ff_low) with its analysis in doc/attempts/crossed_ff_low.rst.
