@@ -112,4 +112,4 @@ Awake operating point without convergence
    The first version of those benches started from the operating point of the awake core. It converged at typical without mismatch and in three samples, but in the CI run it failed with 'timestep too small' in two of ten samples (4 and 6), which left the untrimmed leakage of those samples unmeasured. The benches now start from the sleeping operating point, which converges in every run so far, and wake the core by sources.
 
 TIA gain collapse at ff, 1.08 V, 105 C
-   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. The gain rests on resistor loads in both stages, and transconductance and resistance are both lowest at that corner. Not fixed in this release: the case is listed in signoff/pending (crossed_ff_low) with its analysis in doc/attempts/crossed_ff_low.rst.
+   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. Not fixed in this release: the case is listed in signoff/pending (crossed_ff_low) with its analysis in doc/attempts/crossed_ff_low.rst.
