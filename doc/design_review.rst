@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below gave a failing case that was worked by hand. The table gives its severity, the fix that the design carries, and the bench or test that covers it. A finding whose cover comes with a later release says so.
+The plan of the receiver was read against the specification before any circuit was designed, and again later. Each finding below gave a failing case, worked out from the plan's figures or shown by a run. The table gives its severity, the fix that the design carries, and the bench or test that covers it. A finding whose cover comes with a later release says so.
 
 Review of the plan
 ------------------
