@@ -42,6 +42,7 @@ def lopath_figures(data):
     figures["header_droop_peak_mv"] = (vdd - float(np.min(rail[inside]))) * 1e3
     figures["lo_path_ma"] = measure.mean_over(t, data["i_lo"], t0, T_END) * 1e3
     figures["divider_ma"] = measure.mean_over(t, data["i_div"], t0, T_END) * 1e3
+    figures["driver_ma"] = figures["lo_path_ma"] - figures["divider_ma"]
     return figures
 
 

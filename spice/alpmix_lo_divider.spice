@@ -76,7 +76,7 @@ xalign_n2 clk clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       ; weak cross-c
 * The data gates on clkb (master nmos, slave pmos) see the softer edges of the pass gate and are
 * a little wider than their partners on clk, so that every output rises and falls alike. The
 * match is steep: 0.2 um on the master nmos moves dq's rise against its fall by 8 ps at ss.
-xm_tn dib clkb ma vss sg13_lv_nmos w=1.1u l=0.13u ng=1             ; data gate on clkb, dq rises and falls within 1 ps of di
+xm_tn dib clkb ma vss sg13_lv_nmos w=1.1u l=0.13u ng=1             ; data gate on clkb, sized so that the divider outputs' duty errors stay within 2.4 ps (lopath)
 xm_tp dib clk ma vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, passes the high level as fast as the nmos passes the low
 xm_bn di clkb mab vss sg13_lv_nmos w=1.1u l=0.13u ng=1             ; data gate, complement side
 xm_bp di clk mab vddsw sg13_lv_pmos w=3u l=0.13u ng=1              ; data gate, complement side
@@ -93,7 +93,7 @@ xymb_n dqb mab vss vss sg13_lv_nmos w=3u l=0.13u ng=1              ; half the pm
 
 * slave latch, transparent while clk is high
 xs_tn dqb clk sa vss sg13_lv_nmos w=1u l=0.13u ng=1               ; data gate, overrides the keeper
-xs_tp dqb clkb sa vddsw sg13_lv_pmos w=3.1u l=0.13u ng=1           ; data gate on clkb, di rises and falls within 1 ps of dq
+xs_tp dqb clkb sa vddsw sg13_lv_pmos w=3.1u l=0.13u ng=1           ; data gate on clkb, as the master's
 xs_bn dq clk sab vss sg13_lv_nmos w=1u l=0.13u ng=1                ; data gate, complement side
 xs_bp dq clkb sab vddsw sg13_lv_pmos w=3.1u l=0.13u ng=1           ; data gate, complement side
 xs_kp1 sab sa vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1        ; weak keeper
