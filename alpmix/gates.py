@@ -41,7 +41,7 @@ def gate_timing(data, threshold, t0, t1):
 def check_swing(data, vdd, t0):
     """Fail unless each of the four gates swings at least half the supply from t0 on.
 
-    Benches that start the core awake have no ready to show that the LO reached the switches.
+    Benches that wake the core by sources have no ready to show that the LO reached the switches.
     """
     t = data["time"]
     for name in PHASES:

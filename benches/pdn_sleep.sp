@@ -2,7 +2,7 @@ Alpmix power-down bench, sleeping copies
 .include $ROOT/spice/alpmix.spice
 .include $ROOT/build/alpmix_sequencer_cells.spice
 .include $ROOT/benches/sources.inc
-* KLU solves the whole receiver about a tenth faster than the default solver
+* KLU, measured about a tenth faster than the default solver on a whole-receiver transient
 .option num_threads=1 klu
 
 * Sleeping receiver with the sequencer as synthesised kit cells
