@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
-from alpmix import measure, runlog  # noqa: E402
+from alpmix import decks, measure, runlog  # noqa: E402
 from alpmix.measure import MeasureError  # noqa: E402
 
 import leak_post  # noqa: E402
@@ -206,11 +206,11 @@ def test_shutdown_of_the_waking_copy():
 
 def test_log_with_a_fallback_operating_point():
     print("a transient operating point or an error in the log gives no figure")
-    pdn.check_log("Initial Transient Solution\nTotal analysis time (seconds) = 1\n", "deck")
+    decks.check_log("Initial Transient Solution\nTotal analysis time (seconds) = 1\n", "deck")
     with pytest.raises(MeasureError):
-        pdn.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "deck")
+        decks.check_log("Note: Transient op started\nNote: Transient op finished successfully\n", "deck")
     with pytest.raises(MeasureError):
-        pdn.check_log("Error: no such vector\n", "deck")
+        decks.check_log("Error: no such vector\n", "deck")
 
 
 def test_cosim_link(tmp_path):
@@ -219,12 +219,12 @@ def test_cosim_link(tmp_path):
     target.parent.mkdir()
     target.write_text("vvp")
     line = f'.model seq d_cosim simulation="ivlng" sim_args=["{target}"] delay=20p\n'
-    linked = pdn.link_cosim(line, str(tmp_path))
+    linked = decks.link_cosim(line, str(tmp_path))
     assert 'sim_args=["./cosim_sequencer.vvp"]' in linked
     assert os.path.realpath(tmp_path / "cosim_sequencer.vvp") == str(target)
-    assert pdn.link_cosim(".option num_threads=1\n", str(tmp_path)) == ".option num_threads=1\n"
+    assert decks.link_cosim(".option num_threads=1\n", str(tmp_path)) == ".option num_threads=1\n"
     with pytest.raises(MeasureError):
-        pdn.link_cosim(line.replace("Sequencer", "Missing"), str(tmp_path))
+        decks.link_cosim(line.replace("Sequencer", "Missing"), str(tmp_path))
 
 
 def test_phasor_of_a_complex_load_by_hand():
