@@ -19,24 +19,42 @@ module alpmix_sequencer #(
 
     logic [1:0]       sync;
     logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
 
-    // Synchronise the release of en; en low clears at once
+    // Synchronise the release of en
     always_ff @(posedge clk or negedge en) begin
         if (!en) sync <= 2'b00;
         else     sync <= {sync[0], 1'b1};
     end
 
     // Count lo_div cycles and saturate at ready
-    always_ff @(posedge clk or negedge en) begin
-        if (!en)                         count <= '0;
-        else if (!sync[1])               count <= '0;
-        else if (count < WIDTH'(READY_COUNT)) count <= count + 1'b1;
+    // A count above READY_COUNT, possible only at power-up, is pulled back to it.
+    always_comb begin
+        if (!sync[1])                          count_next = '0;
+        else if (count >= WIDTH'(READY_COUNT)) count_next = WIDTH'(READY_COUNT);
+        else                                   count_next = count + 1'b1;
     end
 
-    // Decode every output from the one count
-    assign bias_en = en && (count >= WIDTH'(BIAS_COUNT));
-    assign drv_en  = en && (count >= WIDTH'(DRIVE_COUNT));
-    assign tia_rst = !en || (count < WIDTH'(RESET_COUNT));
-    assign ready   = en && (count >= WIDTH'(READY_COUNT));
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) count <= '0;
+        else     count <= count_next;
+    end
+
+    // Register every output from the next count
+    // Registered outputs cannot glitch when the count carries. Decoding the next count keeps
+    // each output on the clock edge where the count reaches its step.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            bias_en <= 1'b0;
+            drv_en  <= 1'b0;
+            tia_rst <= 1'b1;
+            ready   <= 1'b0;
+        end else begin
+            bias_en <= count_next >= WIDTH'(BIAS_COUNT);
+            drv_en  <= count_next >= WIDTH'(DRIVE_COUNT);
+            tia_rst <= count_next <  WIDTH'(RESET_COUNT);
+            ready   <= count_next >= WIDTH'(READY_COUNT);
+        end
+    end
 
 endmodule
