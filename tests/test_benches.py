@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import decks, measure, runlog  # noqa: E402
 from alpmix.measure import MeasureError  # noqa: E402
 
-import leak_post  # noqa: E402
 import pdn  # noqa: E402
 import tone_post  # noqa: E402
 
@@ -116,41 +115,6 @@ def test_tone_figures_with_late_ready():
     table["ready"] = np.where(table["time"] > 400e-9, VDD, 0.0)
     with pytest.raises(MeasureError):
         tone_post.tone_figures(table)
-
-
-# leak bench
-
-def leak_table(amplitude=200e-6, gates_start=20e-9, t_end=None, drop=None):
-    t = np.arange(0, (t_end or leak_post.T_END) + 1e-12, 10e-12)
-    table = {
-        "time": t,
-        "rf": amplitude * np.cos(2 * np.pi * leak_post.F_LO * t + 0.7) + 1e-3 * np.sin(2 * np.pi * 2 * F_LO * t),
-        "supply": np.full_like(t, VDD),
-        **gates(t, gates_start),
-    }
-    if drop:
-        del table[drop]
-    return measure.Table(table)
-
-
-def test_leak_of_a_known_tone():
-    print("leakage of a 200 uV LO tone beside a 1 mV second harmonic")
-    figures = leak_post.leak_figures(leak_table())
-    assert figures["leak_amplitude_uv"] == pytest.approx(200.0, rel=1e-3)
-    assert figures["untrimmed_dbm"] == pytest.approx(10 * math.log10(200e-6 ** 2 / 100 / 1e-3), abs=0.01)
-    assert leak_post.leak_figures(leak_table(amplitude=100e-6))["untrimmed_dbm"] == pytest.approx(
-        figures["untrimmed_dbm"] - 6.02, abs=0.01)
-
-
-def test_leak_needs_gates_a_whole_run_and_columns():
-    print("leakage with still gates, a short run or a missing column gives no figure")
-    with pytest.raises(MeasureError):
-        leak_post.leak_figures(leak_table(gates_start=400e-9))
-    with pytest.raises(MeasureError):
-        leak_post.leak_figures(leak_table(t_end=leak_post.T_END - 5e-9))
-    for column in ("rf", "ph3", "supply"):
-        with pytest.raises(MeasureError):
-            leak_post.leak_figures(leak_table(drop=column))
 
 
 # power-down bench

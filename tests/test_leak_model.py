@@ -1,0 +1,172 @@
+"""Tests of the LO leakage model and its code search"""
+
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from alpmix import model
+
+IDEAL = (1, -1j, -1, 1j)
+MID = (16, 16, 16, 16)
+LSB = 50e-6
+
+
+# leakage phasor
+
+def test_chop_gain_of_a_quarter_window():
+    print("chop gain of a 25% window, ideal switch, then 8 ohm against 50 ohm")
+    assert model.chop_gain(50, 0) == pytest.approx(math.sqrt(2) / math.pi, rel=1e-12)
+    assert model.chop_gain(50, 8) == pytest.approx(math.sqrt(2) / math.pi * 50 / 58, rel=1e-12)
+    assert model.chop_gain(50, 0, duty=0.5) == pytest.approx(2 / math.pi, rel=1e-12)
+
+
+def test_four_equal_paths_cancel():
+    print("equal offsets and couplings at four ideal phases leave no leakage")
+    leak = model.leakage_phasor([0.3] * 4, IDEAL, model.chop_gain(50, 8), [2e-3j] * 4)
+    assert abs(leak) < 1e-15
+
+
+def test_one_offset_path_leaks_at_its_own_phase():
+    print("1 mV on the I+ baseband node alone")
+    chop = model.chop_gain(50, 8)
+    leak = model.leakage_phasor([0.301, 0.3, 0.3, 0.3], IDEAL, chop, [0] * 4)
+    assert leak == pytest.approx(chop * 1e-3, abs=1e-12)
+    assert abs(leak) == pytest.approx(388e-6, rel=2e-3)
+
+    print("the same offset on Q- turns to that path's phase")
+    leak = model.leakage_phasor([0.3, 0.301, 0.3, 0.3], IDEAL, chop, [0] * 4)
+    assert leak == pytest.approx(-1j * chop * 1e-3, abs=1e-12)
+
+
+def test_one_coupling_and_one_skewed_gate():
+    print("50 uV more coupling on I-, then a 2 degree late Q+ gate")
+    couplings = [1e-3j, 1e-3j, 1e-3j + 50e-6, 1e-3j]
+    assert model.leakage_phasor([0] * 4, IDEAL, 0.4, couplings) == pytest.approx(-50e-6, abs=1e-12)
+    late = [1, -1j, -1, 1j * cmath.exp(-1j * math.radians(2))]
+    leak = model.leakage_phasor([0] * 4, late, 0.4, [1e-3] * 4)
+    assert leak == pytest.approx(1e-3 * (1j * cmath.exp(-1j * math.radians(2)) - 1j), abs=1e-12)
+    assert abs(leak) == pytest.approx(2 * 1e-3 * math.sin(math.radians(1)), rel=1e-9)
+
+
+def test_gate_phases_and_code_steps():
+    print("gate phases keep their angle and lose their amplitude")
+    phases = model.gate_phases([0.54, -0.54j, -0.27, 0.1j])
+    assert phases == pytest.approx(np.array(IDEAL), abs=1e-15)
+    steps = model.code_steps(LSB * 1j, phases)
+    assert steps == pytest.approx(LSB * np.array([1j, 1, -1j, -1]), abs=1e-18)
+
+
+def test_model_inputs_that_are_missing_or_garbled():
+    print("three paths, a word, NaN, a complex offset, a still gate and bad resistances fail")
+    chop = model.chop_gain(50, 8)
+    for offsets in ([0.3] * 3, "abcd", [0.3, 0.3, float("nan"), 0.3], [0.3, 0.3j, 0.3, 0.3], None):
+        with pytest.raises(ValueError):
+            model.leakage_phasor(offsets, IDEAL, chop, [0] * 4)
+    with pytest.raises(ValueError):
+        model.leakage_phasor([0.3] * 4, IDEAL, float("inf"), [0] * 4)
+    with pytest.raises(ValueError):
+        model.gate_phases([0.5, 0, 0.5, 0.5])
+    for bad in ((0, 8), (50, -1), (float("nan"), 8)):
+        with pytest.raises(ValueError):
+            model.chop_gain(*bad)
+    with pytest.raises(ValueError):
+        model.chop_gain(50, 8, duty=1)
+    with pytest.raises(ValueError):
+        model.code_steps(0, IDEAL)
+
+
+# code search
+
+def ideal_steps(lsb=LSB):
+    return model.code_steps(lsb, IDEAL)
+
+
+def test_trimmed_phasor_adds_each_paths_steps():
+    print("three LSB more on I+ and one less on Q+")
+    leak = model.trimmed_phasor(100e-6, MID, (19, 16, 16, 15), ideal_steps())
+    assert leak == pytest.approx(100e-6 + 3 * LSB - 1j * LSB, abs=1e-15)
+
+
+def test_search_of_a_known_leakage():
+    print("-200 + 100j uV is cancelled by four LSB on I and two on Q, split within each pair")
+    codes, residual = model.search_codes(-200e-6 + 100e-6j, MID, ideal_steps())
+    assert codes == (18, 17, 14, 15)
+    assert abs(residual) < 1e-15
+
+
+@pytest.mark.parametrize("leak, codes", [(100e-6j, (16, 17, 16, 15)), (-100e-6j, (16, 15, 16, 17)),
+                                         (100e-6, (15, 16, 17, 16)), (-100e-6, (17, 16, 15, 16))])
+def test_search_turns_with_the_leakage(leak, codes):
+    print(f"{leak * 1e6} uV")
+    assert model.search_codes(leak, MID, ideal_steps()) == (codes, pytest.approx(0, abs=1e-15))
+
+
+def test_search_scales_with_the_step():
+    print("twice the LSB needs half the codes, half the LSB twice the codes")
+    assert model.search_codes(-400e-6, MID, ideal_steps(2 * LSB))[0] == (18, 16, 14, 16)
+    assert model.search_codes(-400e-6, MID, ideal_steps(LSB / 2))[0] == (24, 16, 8, 16)
+
+
+def test_search_clamps_the_codes():
+    print("a leakage of 40 LSB pins the I pair at the ends of the range")
+    codes, residual = model.search_codes(-40 * LSB, MID, ideal_steps())
+    assert codes == (31, 16, 0, 16)
+    assert residual == pytest.approx(-9 * LSB, abs=1e-15)
+    codes, residual = model.search_codes(40 * LSB, MID, ideal_steps())
+    assert codes == (0, 16, 31, 16)
+    assert residual == pytest.approx(9 * LSB, abs=1e-15)
+
+
+def test_search_from_other_codes():
+    print("the search moves least from the codes that it starts at")
+    codes, residual = model.search_codes(-2 * LSB, (20, 10, 12, 22), ideal_steps())
+    assert codes == (21, 10, 11, 22)
+    assert abs(residual) < 1e-15
+
+
+def test_search_with_bad_inputs():
+    print("codes out of range, fractional or missing, NaN leakage and zero steps fail")
+    for codes in ((16, 16, 16, 32), (16, 16, 16, -1), (16, 16, 16.5, 16), (16, 16, 16), (True, 16, 16, 16), "16"):
+        with pytest.raises(ValueError):
+            model.search_codes(100e-6, codes, ideal_steps())
+    with pytest.raises(ValueError):
+        model.search_codes(float("nan"), MID, ideal_steps())
+    with pytest.raises(ValueError):
+        model.search_codes(100e-6, MID, [LSB, 0, -LSB, 1j * LSB])
+    for leak in (None, "leak"):
+        with pytest.raises(ValueError):
+            model.search_codes(leak, MID, ideal_steps())
+    with pytest.raises(ValueError):
+        model.trimmed_phasor(100e-6, MID, (16, 16, 16, 40), ideal_steps())
+
+
+# secant refinement
+
+def test_secant_recovers_the_lsb():
+    print("two points of a leakage with a 1.6 times larger LSB turned by 20 degrees")
+    true_lsb = 1.6 * LSB * cmath.exp(1j * math.radians(20))
+    phases = model.gate_phases([1, cmath.exp(-1.6j), -1, 1j])
+    untrimmed = 500e-6 * cmath.exp(-1.2j)
+
+    def measured(codes):
+        return model.trimmed_phasor(untrimmed, MID, codes, model.code_steps(true_lsb, phases))
+
+    first, predicted = model.search_codes(untrimmed, MID, model.code_steps(LSB, phases))
+    assert abs(measured(first)) > 4 * abs(predicted)
+    lsb = model.secant_lsb(untrimmed, MID, measured(first), first, phases)
+    assert lsb == pytest.approx(true_lsb, rel=1e-9)
+    second, predicted = model.search_codes(measured(first), first, model.code_steps(lsb, phases))
+    assert abs(measured(second)) == pytest.approx(abs(predicted), rel=1e-6)
+    assert abs(measured(second)) < abs(true_lsb) / 2
+
+
+def test_secant_needs_moved_codes():
+    print("codes that did not move, or moved only in common along I, give no secant")
+    with pytest.raises(ValueError):
+        model.secant_lsb(100e-6, MID, 90e-6, MID, IDEAL)
+    with pytest.raises(ValueError):
+        model.secant_lsb(100e-6, MID, 90e-6, (17, 16, 17, 16), IDEAL)
+    with pytest.raises(ValueError):
+        model.secant_lsb(float("nan"), MID, 90e-6, (18, 16, 16, 16), IDEAL)
