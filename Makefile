@@ -6,8 +6,10 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# Run numpy on one thread, because its threads only spin on the small matrices of the model tests
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all run test gain s11 wake crossed mismatch clean
+.PHONY: all run test gain s11 wake sequencer datasheet crossed mismatch clean
 
 all: build/alpmix_sequencer.vvp build/alpmix_sequencer_cells.spice build/alpmix_switch_array.gds $(VENV)/done
 
@@ -60,6 +62,19 @@ gain s11: all
 wake: all
 	-signoff sim signoff/alpmix.toml wake --corner typical --out $(MAIN)
 	$(call figure,wake_up)
+
+# Sequencer benches in Icarus and the stock flow
+sequencer: all
+	-signoff sim signoff/alpmix.toml seq flow --corner typical -j 2 --out $(MAIN)
+	$(call figure,sequencer_bench)
+	$(call figure,sequencer_reset)
+	$(call figure,sequencer_routing)
+	$(call figure,sequencer_setup)
+	$(call figure,sequencer_hold)
+
+# Datasheet table and plots, from the run folder that make test leaves
+datasheet: $(VENV)/done
+	$(VENV)/bin/python scripts/datasheet.py build/signoff/alpmix
 
 # Crossed corners and mismatch, outside CI
 CROSSED := ff_low,ss_high,sf,fs,tt_rc_wcs,tt_rc_bcs

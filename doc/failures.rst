@@ -112,4 +112,37 @@ Awake operating point without convergence
    The first version of those benches started from the operating point of the awake core. It converged at typical without mismatch and in three samples, but in the CI run it failed with 'timestep too small' in two of ten samples (4 and 6), which left the untrimmed leakage of those samples unmeasured. The benches now start from the sleeping operating point, which converges in every run so far, and wake the core by sources.
 
 TIA gain collapse at ff, 1.08 V, 105 C
-   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. Not fixed in this release: the case is listed in signoff/pending (crossed_ff_low) with its analysis in doc/attempts/crossed_ff_low.rst.
+   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. A wider output stage does not help, because its lower Vgs pulls the sink's node down by as much as it gains. The sink and its replica are now four times wider, the first-stage loads 300 ohm instead of 380, and the source resistor 65 ohm instead of 114, so both devices stay in saturation there. A0 at that corner rose to 22.8 dB, and the tone bench reads 27.3 dB of gain and -9.35 dB of S11 (doc/attempts/crossed_ff_low.rst).
+
+Co-simulation doubled the time points
+   A run of the receiver with its co-simulated sequencer took 13,164 time points in 120 ns, against 6,564 when the sequencer's outputs came from sources. A copy with the clock bridge alone took as many, and a bridge delay of 1 ns in place of 10 ps changed nothing. The run log gave the cause: ngspice cuts trtol from 7 to 1 once any XSPICE device is present. With xtrtol=7 the same run took 6,444 time points and the tone bench's gain moved by less than 0.01 dB, but at the fast corner the tone and wake runs stopped with "time reversal in Icarus Shim VPI", because a rejected step went back behind a time that Icarus had already passed (xtrtol=5 stopped at 11 ns). The co-simulated benches therefore keep trtol at 1, and the benches that measure steady state wake the core by sources, without the sequencer.
+
+Sequencer flow stopped at the power grid
+   A core sized by utilisation was 51.8 um wide, and the platform's TopMetal1 straps did not fit (PDN-0185). The die is now a fixed 100 um square.
+
+Density items in the flow's layout rules
+   All 15 items that the kit's KLayout rules reported on the routed sequencer were global density or coverage rules, which a 100 um block cannot meet before chip fill. The flow bench counts them apart from route_violations.
+
+Pole read from the wrong plot
+   The model's TIA deck printed the amplifier pole after later analyses had switched the current plot, so ngspice reported an error. It is now printed right after its meas, with a sentinel check.
+
+numpy threads in the model tests
+   numpy's threads made the model tests cost 22 s of CPU instead of 1.3 s. The Makefile and the benches set OPENBLAS_NUM_THREADS=1.
+
+Weak model fault
+   An input pair at minimum length with its W/L kept raised the noise figure only to 5.5 dB at the fast corner, too little for a planted fault. The fault draws the pair at a quarter of its width instead.
+
+Leakage windows wandering at reltol 1e-3
+   At reltol 1e-3 the baseband offsets wandered by about 100 uV, which moved the leakage at the RF port by 26 to 64 uV and scattered 4-period windows by about 20 uV. The leak session now runs at reltol 5e-4.
+
+Tolerance typed into a paused transient
+   An ``option reltol`` command given while a transient was paused had no effect: an RC and diode circuit took the same 365 time points afterwards, against 5,742 with the option in the deck. The leak deck sets its tolerance before the run.
+
+Shared library vectors overwritten
+   ngspice's ``ngGet_Vec_Info`` returns one static structure, so a second call overwrote the first vector's pointer. The leak command copies each vector at once.
+
+Unknown commands reported as success
+   The shared library returns success for an unknown command and only prints "no such command available", and after a failed ``source`` it needs a new initialisation. The leak command fails on those lines and on the exit callback.
+
+Pause check lost to rounding
+   A transient whose end equalled the last pause failed the "pause reached" check by rounding (ended at 145.200 ns, before 145.200 ns). The session now runs one LO period past its last window.

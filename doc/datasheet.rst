@@ -1,0 +1,125 @@
+Alpmix datasheet
+================
+
+Alpmix is a 433.92 MHz receiver front end for IHP SG13G2, delivered as a hard macro. It turns a single-ended 50 ohm antenna input into differential I and Q baseband for low-IF channels up to 4 MHz wide. The antenna drives four passive NMOS switches directly, with no LNA, and two transimpedance amplifiers (TIAs) behind them set both the conversion gain and the input match. Each switch carries a 5-bit DAC of unit switches whose code trims the LO leakage of its path. A small sequencer, clocked by the divided LO, wakes the receiver from its enable pin and raises ``ready``. In power-down it draws a few microamps.
+
+Block diagram
+-------------
+
+::
+
+                en ──► sequencer (clocked by lo_div) ──► bias_en, drv_en, tia_rst, ready
+                             ▲ lo_div
+     lo 867.84 MHz ──► divider ──► LO drivers ──► ph0..ph3 (25 %, 433.92 MHz)
+                                                    │
+     rf (50 Ω) ──► DC block ──► rf_node ──► switch array (4 × main + 5-bit DAC) ──► bb_ip, bb_qn, bb_in, bb_qp
+                                                              │
+                             bias ──► TIA (I) ──► out_ip, out_in
+                                  └─► TIA (Q) ──► out_qp, out_qn
+
+The bench supplies the LO at twice the carrier. A static divide-by-two and AND gates make four non-overlapping 25 % phases, and the switches connect the RF node in turn to the I+, Q−, I− and Q+ inputs of the TIAs (ph0 to ph3). An upper-sideband tone at 437.92 MHz therefore appears at +4 MHz in I + jQ.
+
+Pins
+----
+
+========================================================  =========  ==========================================================================
+Pin                                                       Direction  Function
+========================================================  =========  ==========================================================================
+vdd, vss                                                  supply     1.08 V to 1.32 V, one supply
+rf                                                        input      Antenna from a 50 ohm source, DC-blocked on chip
+lo                                                        input      867.84 MHz CMOS clock, 0 to vdd
+en                                                        input      High to operate. Low resets the sequencer at once and turns every bias off
+ibias                                                     input      20 uA reference current into the pin, interrupted in power-down
+code_ip4..0, code_qn4..0, code_in4..0, code_qp4..0        input      Static DAC codes of the four switches, binary, mid-scale 16
+out_ip, out_in, out_qp, out_qn                            output     Differential I and Q baseband, each specified into 2 pF
+ready                                                     output     High once the outputs have settled after en rose
+========================================================  =========  ==========================================================================
+
+Operating conditions
+--------------------
+
+=======================================  ===========================================
+Condition                                Range
+=======================================  ===========================================
+Supply                                   1.08 V to 1.32 V
+Temperature                              −40 C to 105 C
+RF source                                50 ohm
+LO input                                 867.84 MHz, 0 to vdd, 50 ps edges, from 50 ohm
+Reference current                        20 uA into ibias
+Output load                              2 pF on each output
+=======================================  ===========================================
+
+The specification is judged at three corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, −40 C, passives at wcs) and fast (ff, 1.32 V, 105 C, passives at bcs).
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Wake-up
+-------
+
+Raise ``en`` with the LO running. The sequencer counts cycles of lo_div (2.304 ns) once the release of ``en`` has passed its two-stage synchroniser, and every one of its outputs comes from a flop.
+
+==============================  =====  =======
+Event                           Count  Time
+==============================  =====  =======
+Bias released (``bias_en``)     1      2 ns
+LO drivers released             32     74 ns
+TIA reset released              36     83 ns
+``ready`` raised                80     184 ns
+==============================  =====  =======
+
+While the TIA reset is asserted, the TIA inputs and outputs and the RF node are held at VCM (a quarter of vdd) by a low-resistance precharge, so the release leaves only a small common-mode step for the common-mode loops. Read the outputs once ``ready`` is high. The wake-up time in the results table runs from ``en`` to the moment when the output common mode is within 5 mV and the supply current within 2 % of their final values.
+
+.. image:: plot_wake.png
+
+Power-down
+----------
+
+Pull ``en`` low. It clears the sequencer's outputs at once, without a clock edge, and it also gates the bias directly, so the receiver powers down even though lo_div stops with it. The LO input gate stops, an hv PMOS header cuts the divider and the LO drivers, every mirror turns off, the VCM divider and the ibias path open, and the TIA outputs are clamped off. The LO may keep running, and the ibias source may stay connected. The power-down figure includes the current that the bench's compliant ibias source still draws.
+
+DAC codes
+---------
+
+Each switch path has a main switch and five binary-weighted DAC branches of 1, 2, 4, 8 and 16 unit switches (2.5 um each). A branch is an LO-driven unit switch in series with a code switch on the RF side, so a set bit adds both conductance and gate coupling to its own path while the LO driver sees the same load for every code. The codes are static pins. Use 16 (10000) on every path for an untrimmed part. One LSB moves the LO leakage at the RF port by about 70 uV, along the phase of its own path, so the I+ and I− codes move the leakage phasor along one axis in opposite directions and the Q− and Q+ codes along the other.
+
+LO leakage trim
+---------------
+
+Without trim, the four paths' LO fundamentals cancel at the RF port only as far as the switches, the phase edges and the TIA input offsets match. The dominant term is the TIA input offset, which the switches chop to the LO frequency. Trim each part once, with the receiver awake and the antenna port terminated:
+
+1. Set every code to 16 and measure the complex LO leakage at the RF port.
+2. Predict the codes that cancel it with the model's LSB phasors, and clamp each code to 0 to 31.
+3. Set the codes and measure again.
+4. If the residual is above −66 dBm, correct the LSB phasor from the two measurements and step once more.
+
+The leak bench runs exactly this procedure on transistors, with the extracted switch array, in one simulator session per mismatch sample. Its results are in the table above and below.
+
+.. image:: plot_leakage.png
+
+Noise figure
+------------
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from the four-path model (doc/model.rst), fed at each corner by block simulations of the same bench: Rsw and the conduction window from a driver-and-switch transient, and RFB, A0 and the TIA's input noise from AC and .noise runs of the amplifier.
+
+.. image:: plot_noise.png
+
+Gain and input match
+--------------------
+
+A sweep of the RF frequency on transistors would need one 460 ns transient a point, so the curves below come from the model, fed by the block runs at each corner. The points on them are the transistor figures of the tone bench at 437.92 MHz.
+
+.. image:: plot_gain_s11.png
+
+Layout
+------
+
+Only the switch array is drawn. Its four paths are interleaved common-centroid, so that a gradient moves every path alike. It is clean in the kit's DRC, matches its schematic in LVS, and every bench simulates its capacitance extraction.
+
+.. image:: alpmix_switch_array.png
+
+Generated content
+-----------------
+
+The results table (datasheet_results.rst) and the plots plot_gain_s11.png, plot_wake.png, plot_leakage.png and plot_noise.png are written by ``make datasheet`` (scripts/datasheet.py) from the run folders of a ``signoff run``. Each names the run that made it. alpmix_switch_array.png is drawn by ``make doc/alpmix_switch_array.png``.
