@@ -88,9 +88,11 @@ def tia_parameters(values):
     rest = (1 / z_node - (1 + a_if) / rfb) / (1j * omega)
     cfb = rest.imag / a_if.imag
     c_in = rest.real - cfb * (1 + a_if.real)
+    if not (cfb > 0 and c_in > 0):
+        raise measure.MeasureError(f"CFB {cfb * 1e12:.3g} pF and Cin {c_in * 1e12:.3g} pF must both be positive")
     return {"rfb_ohm": rfb, "cfb_pf": cfb * 1e12, "cin_pf": c_in * 1e12, "a0": values["a0"],
             "pole_mhz": values["amp_pole_hz"] / 1e6, "a_if": a_if, "z_node": z_node,
-            "zbb": model.parallel(z_node, -1 / (1j * omega * c_in)) if c_in > 0 else z_node,
+            "zbb": model.parallel(z_node, -1 / (1j * omega * c_in)),
             "c_lo_pf": values["c_lo_pf"], "vn_diff_nv": values["vn_diff_nv"]}
 
 
@@ -119,7 +121,7 @@ def estimates(switch, tia, temp):
     """Noise terms, noise figure and conversion gain of the model, all estimates."""
     vn = tia["vn_diff_nv"] * 1e-9 / math.sqrt(2)
     terms = model.noise_terms(RA, switch["rsw_ohm"], tia["rfb_ohm"], vn, temp,
-                              c_node=max(tia["cin_pf"], 0.0) * 1e-12, f_if=F_NOISE)
+                              c_node=tia["cin_pf"] * 1e-12, f_if=F_NOISE)
     gain = model.front_end(RA, switch["rsw_ohm"], min(switch["window"], 0.25), tia["z_node"], tia["a_if"],
                            c_node=tia["c_lo_pf"] * 1e-12, port=tia["port"], f_if=F_IF)
     return terms, gain

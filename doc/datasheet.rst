@@ -82,7 +82,7 @@ Pull ``en`` low. It clears the sequencer's outputs at once, without a clock edge
 DAC codes
 ---------
 
-Each switch path has a main switch and five binary-weighted DAC branches of 1, 2, 4, 8 and 16 unit switches (2.5 um each). A branch is an LO-driven unit switch in series with a code switch on the RF side, so a set bit adds both conductance and gate coupling to its own path while the LO driver sees the same load for every code. The codes are static pins. Use 16 (10000) on every path for an untrimmed part. One LSB moves the LO leakage at the RF port by about 70 uV, along the phase of its own path, so the I+ and I− codes move the leakage phasor along one axis in opposite directions and the Q− and Q+ codes along the other.
+Each switch path has a main switch and five binary-weighted DAC branches of 1, 2, 4, 8 and 16 unit switches (2.5 um each). A branch is an LO-driven unit switch in series with a code switch on the RF side, so a set bit adds both conductance and gate coupling to its own path while the LO driver sees the same load for every code. The codes are static pins. Use 16 (10000) on every path for an untrimmed part. One LSB moves the LO leakage at the RF port by 32 to 56 uV (the leak bench over ten mismatch samples at typical, CI run of commit da5643c), at 62 to 82 degrees from the phase of its own path because a code change also moves the baseband offsets. The I+ and I− codes therefore move the leakage phasor along one axis in opposite directions, and the Q− and Q+ codes along the other.
 
 LO leakage trim
 ---------------
@@ -94,9 +94,28 @@ Without trim, the four paths' LO fundamentals cancel at the RF port only as far 
 3. Set the codes and measure again.
 4. If the residual is above −66 dBm, correct the LSB phasor from the two measurements and step once more.
 
-The leak bench runs exactly this procedure on transistors, with the extracted switch array, in one simulator session per mismatch sample. Its results are in the table above and below.
+The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. In the CI run of commit da5643c every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
+
+======  ==============  ================  ===============  ===========================
+Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / qp
+======  ==============  ================  ===============  ===========================
+1       -54.25          -85.34            -78.13           25 / 16 / 16 / 26
+2       -59.08          -88.47            -80.53           9 / 14 / 16 / 16
+3       -60.40          -84.99            -75.71           18 / 22 / 16 / 16
+4       -59.02          -85.82            -73.81           19 / 23 / 16 / 16
+5       -56.75          -81.74            -74.02           14 / 16 / 16 / 7
+6       -60.94          -104.79           -75.40           17 / 22 / 16 / 16
+7       -64.75          -80.96            -76.29           16 / 16 / 20 / 14
+8       -69.03          -81.30            -75.00           16 / 16 / 14 / 16
+9       -59.15          -83.67            -81.31           16 / 16 / 19 / 9
+10      -56.64          -87.20            -75.93           18 / 26 / 16 / 16
+======  ==============  ================  ===============  ===========================
+
+The prediction is only what is left after rounding to whole codes, so it reads far below the confirmed figure. The confirmed residue of 20 to 70 uV comes from the spread of the LSB phasor between samples and the slow drift of the mid-scale leakage, which the model does not predict.
 
 .. image:: plot_leakage.png
+
+The leak bench's session runs at reltol 5e-4, tighter than the 1e-3 of the other benches, because the trimmed leakage is tens of microvolts. On one sample (sample 1 at typical, codes set at 106 ns, 4-period windows), the trimmed window read 26 to 47 uV away from a run at 1e-4 when the session ran at 1e-3, and within 6 uV at 5e-4; the untrimmed window read within 11 uV at 5e-4. To 160 ns the session took 213 s of CPU at 1e-3, 250 s at 5e-4 and 459 s at 1e-4. After a code change the leakage moves for about 10 ns and then creeps by about 7 uV between 28 and 44 ns, so the confirming window starts 12 LO periods (27.7 ns) after the change. These comparisons were run once, by scratch scripts that are not part of the project, on the working tree of commit e95ae36 while the TIA was being resized.
 
 Noise figure
 ------------
@@ -105,12 +124,16 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate from 
 
 .. image:: plot_noise.png
 
+In the CI run of commit da5643c the estimate reads 3.35, 2.86 and 4.36 dB at typical, slow and fast. The amplifier term dominates at the fast corner, where the TIA's input noise rises to 2.44 nV/√Hz and its open-loop gain falls.
+
 Gain and input match
 --------------------
 
 A sweep of the RF frequency on transistors would need one 460 ns transient a point, so the curves below come from the model, fed by the block runs at each corner. The points on them are the transistor figures of the tone bench at 437.92 MHz.
 
 .. image:: plot_gain_s11.png
+
+The model's gain agrees with the transistors within 0.4 dB at every corner. Its input impedance reads 6 to 7 ohm higher in its real part than the transistors', because it leaves out the charge that rf_node's 1 pF carries between windows, so its S11 curves sit above the transistor points.
 
 Layout
 ------

@@ -19,12 +19,12 @@ Review of the plan
      - The amplifier noise target counted the input pair alone at 27 C. At 105 C with fixed currents, flicker, loads and the second stage push the fast-corner noise figure to 6.0 to 6.6 dB.
      - Blocks noise_figure
      - The total input noise at 2 MHz is held to 2.5 nV/√Hz at the fast corner, with about 0.6 mA in each input device.
-     - The noise model bench, which comes with the model release. Until then ``noise_figure`` is pending.
+     - The ``model`` bench at three corners prints ``nf_db`` and each term from a 2 MHz .noise with flicker. ``tests/test_model.py`` gives 0.91 dB for ideal switches and a noiseless amplifier.
    * - 2
      - The gain formula left out the harmonic shunt term and the CFB pole, and assumed too high a Zbb. A model coded from it misses the agreement row by 0.5 to 1.6 dB.
      - Blocks model_agreement
      - The model codes the exact four-path expression, and the TIA is built for A0 of about 20 with RFB of 5 kohm.
-     - Model tests and ``model_agreement``, which come with the model release.
+     - ``tests/test_model.py`` (both limits, the worked case and a brute-force switched network), and ``model_agreement`` in the tone bench at three corners, with Rsw and the conduction window from a driver-and-switch transient.
    * - 3
      - With the phase order I+, Q+, I−, Q− an upper-sideband tone lands at −4 MHz and the IRR reads negative.
      - Blocks function rows
@@ -54,17 +54,17 @@ Review of the plan
      - A receiver whose divider never toggles reads a wake time near zero and passes.
      - Blocks wake_up (false pass)
      - The wake figure is given only when ready rose, the gates swing, the final current is at least half the typical one, the tail is flat, and ready follows settling.
-     - ``tests/test_measure.py`` with a dead waveform and with ready ahead of settling. The leak bench also needs ready and swinging gates.
+     - ``tests/test_measure.py`` with a dead waveform and with ready ahead of settling. The leak command wakes the core by sources, which has no ready, and gives no figure unless the gates swing, the supply current is at least half the typical one and every code pin sits at its level.
    * - 9
      - A trim characterised on another netlist than the confirming run meets another mismatch draw and leaves about −53 dBm.
      - Blocks lo_leakage
      - The search and its confirmation run in one ngspice session on the netlist that sign-off supplies.
-     - The leak command, which comes with the model release. This release prints the untrimmed leakage of ten samples.
+     - The leak command prints the untrimmed, predicted and confirmed leakage and the codes of each of ten samples. Predicted and confirmed do not agree within 3 dB: the prediction is only the rounding residue of whole codes, while the confirmed residue of 20 to 70 uV comes from the spread of the LSB phasor and the slow drift of the untrimmed leakage. Every sample is still trimmed below -73 dBm in one step.
    * - 10
      - With the clock stopped by en, a sequencer that clears only on a clock edge keeps the TIAs drawing 3.4 mA in sleep.
      - Blocks power_down
      - en resets the sequencer asynchronously and also gates the bias directly.
-     - The pdn bench wakes one copy of the receiver, sleeps it again, and gives no figure while 100 uA or more still flows. The sequencer bench case with the clock stopped comes with the sequencer release.
+     - The pdn bench wakes one copy of the receiver, sleeps it again, and gives no figure while 100 uA or more still flows. The seq bench pulls en low with the clock stopped high, low and in mid-wake, and every output of the sequencer now comes from a flop that en clears.
    * - 11
      - A kit NAND2 as the LO enable gate adds 66 ps of duty error at the slow corner, which caps the IRR near 21 dB.
      - Blocks function at slow
@@ -181,5 +181,40 @@ The first release was simulated at three corners, and its circuits, benches and 
    * - 28
      - At the crossed corner ff, 1.08 V, 105 C with the passives at bcs, the TIA's open-loop gain falls to 19.5 dB (26.9 at typical, 23.6 at the locked fast corner), Zbb rises to 554 − j181 ohm, and the tone bench on the extracted array reads Zin 62.8 − j49.5 ohm, S11 −7.6 dB and a gain of 24.6 dB, against −9 and 26 at the locked corners. The other five crossed corners meet every row.
      - Misses gain and s11 at a corner that the specification's ranges allow but do not lock
-     - None in this release. A TIA whose open-loop gain holds within a few dB from ss and −40 C to ff, 1.08 V and 105 C is needed; the row stays listed in ``signoff/pending`` as ``crossed_ff_low`` and its analysis is in doc/attempts/crossed_ff_low.rst.
+     - The third release widens the common-mode sink and its replica, lowers the first-stage loads to 300 ohm and the source resistor to 65 ohm, and raises the output shunt to 3 kohm, so that the output stage and the sink stay in saturation there (doc/attempts/crossed_ff_low.rst).
      - ``make crossed`` (doc/crossed_corners.rst).
+
+Review of the second release
+----------------------------
+
+The second release's runs and the third release's model and benches were read against the plan. Each finding below was shown by a run or by a calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The plan's held-node gain expression was said to read about 0.45 dB high at 15 pF. The brute-force switched network gives about 0.09 dB in gain, but about 9 ohm too much reactance in Zin.
+     - Degrades model_agreement and the model's Zin
+     - The model solves each path exactly as a switched RC network, which agrees with the brute force within 0.05 dB and 1 ohm.
+     - ``tests/test_model.py`` against ``tests/fourpath.py``, and ``model_agreement`` in the tone bench.
+   * - 30
+     - The plan's amplifier term squares 1 + kR (Ra + Rsw) / RFB and leaves out the baseband capacitance. Referred to the baseband node the amplifier's noise meets the source resistance 4 (Ra + Rsw) beside RFB and Cbb, so the bracket is 1 + 4 (Ra + Rsw)(1/RFB + jωCbb).
+     - Degrades the accuracy of noise_figure
+     - The model uses the four-path bracket with Cbb (doc/model.rst).
+     - ``tests/test_model.py`` against the brute force, within 0.11 dB over the review's range.
+   * - 31
+     - The architecture asks the leak command for no figure unless ready rose, but a whole-receiver run through the co-simulated sequencer takes twice the time points, because ngspice cuts trtol to 1 when XSPICE devices are present, and overriding it stopped the fast corner with a time reversal in the Icarus shim.
+     - Risks the CPU limit of CI
+     - The leak command wakes the analog core by sources and stands in for ready with three checks: the gates swing, the supply current is at least half the typical current, and every code pin sits at its code's level. The wake, tone and pdn benches still run the sequencer.
+     - The leak command, and ``tests/test_leak_bench.py``.
+   * - 32
+     - At ff, 1.08 V, 105 C the common-mode trim held in reset by its precharge differs from its closed-loop value by a factor of two after the sink was widened, so the output common mode overshot by 100 mV at the reset's release and settled after ready.
+     - Blocks wake_up at a crossed corner
+     - The sink's replica ratio is 24.6, which puts the trim in reset near its closed-loop value at every corner, and the replica carries 4% of the pair so the sink's gate charges in time.
+     - ``make crossed`` (wake at ff_low), and ``wake`` at the locked corners.

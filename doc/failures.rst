@@ -112,7 +112,10 @@ Awake operating point without convergence
    The first version of those benches started from the operating point of the awake core. It converged at typical without mismatch and in three samples, but in the CI run it failed with 'timestep too small' in two of ten samples (4 and 6), which left the untrimmed leakage of those samples unmeasured. The benches now start from the sleeping operating point, which converges in every run so far, and wake the core by sources.
 
 TIA gain collapse at ff, 1.08 V, 105 C
-   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. A wider output stage does not help, because its lower Vgs pulls the sink's node down by as much as it gains. The sink and its replica are now four times wider, the first-stage loads 300 ohm instead of 380, and the source resistor 65 ohm instead of 114, so both devices stay in saturation there. A0 at that corner rose to 22.8 dB, and the tone bench reads 27.3 dB of gain and -9.35 dB of S11 (doc/attempts/crossed_ff_low.rst).
+   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. A wider output stage does not help, because its lower Vgs pulls the sink's node down by as much as it gains. The sink is now twice as wide, the first-stage loads 300 ohm instead of 380, and the source resistor 65 ohm instead of 114, so both devices stay in saturation there. A0 at that corner rose to 22.2 dB, and the tone bench reads 26.9 dB of gain and -9.07 dB of S11 (doc/attempts/crossed_ff_low.rst).
+
+Sink too slow and trim off-centre in reset
+   A four-times wider common-mode sink, fed by a replica of 2% of the pair, charged its gate slowly after bias_en. During reset the first stage's common node rose, the output stage pulled the held outputs and VCM down, and at the slow corner the input common mode at ready was 11.9 mV from its final value. At a sink ratio of 25 the trim that the precharge holds in reset was twice its closed-loop value at ff, 1.08 V, 105 C, so the output common mode overshot by 100 mV at the release and settled after ready. The sink is now twice as wide, its replica carries 4% of the pair, and the ratio is 24.6.
 
 Co-simulation doubled the time points
    A run of the receiver with its co-simulated sequencer took 13,164 time points in 120 ns, against 6,564 when the sequencer's outputs came from sources. A copy with the clock bridge alone took as many, and a bridge delay of 1 ns in place of 10 ps changed nothing. The run log gave the cause: ngspice cuts trtol from 7 to 1 once any XSPICE device is present. With xtrtol=7 the same run took 6,444 time points and the tone bench's gain moved by less than 0.01 dB, but at the fast corner the tone and wake runs stopped with "time reversal in Icarus Shim VPI", because a rejected step went back behind a time that Icarus had already passed (xtrtol=5 stopped at 11 ns). The co-simulated benches therefore keep trtol at 1, and the benches that measure steady state wake the core by sources, without the sequencer.

@@ -171,16 +171,15 @@ block decks at its corner. It prints the tone's figures, the model's gain (model
 gain_error_db, the magnitude of the model's gain less the transistors'.
 
 Between the port and rf_node the model misses one effect. The 1 pF of rf_node keeps charging from
-the source between two windows, which the exact path leaves out, so the model's Zin reads 3 to
-7 ohm high in its real part. The brute force puts the gain error from it at about 0.2 dB for
+the source between two windows, which the exact path leaves out, so the model's Zin reads 6 to
+7 ohm high in its real part in the CI run. The brute force puts the gain error from it at about 0.2 dB for
 windows of 23 to 25%.
 
 Results
 -------
 
-The ``model`` bench gave these figures with ``signoff sim signoff/alpmix.toml model --corner CORNER``
-on the working tree based on commit 315f556, with the TIA of that tree's first-stage load redesign
-(300 ohm loads). All of them are estimates.
+The ``model`` and ``tone`` benches gave these figures in the CI run (``signoff run signoff/alpmix.toml``) of commit
+da5643c. All of the model's figures are estimates.
 
 .. list-table:: Noise figure at 2 MHz
    :header-rows: 1
@@ -199,39 +198,62 @@ on the working tree based on commit 315f556, with the TIA of that tree's first-s
      - 6.99
      - 0.234
      - 5941
-     - 1.81
+     - 1.82
      - 0.145
      - 0.268
      - 0.056
-     - 0.682
-     - 3.33
+     - 0.694
+     - 3.35
    * - slow
      - 11.13
      - 0.225
      - 5374
-     - 1.40
+     - 1.41
      - 0.179
      - 0.276
      - 0.055
-     - 0.417
-     - 2.85
+     - 0.424
+     - 2.86
    * - fast
-     - 6.18
+     - 6.17
      - 0.239
      - 6356
-     - 2.41
+     - 2.44
      - 0.161
      - 0.271
      - 0.064
-     - 1.207
-     - 4.32
+     - 1.231
+     - 4.36
 
-The ``tone`` bench at typical (``signoff sim signoff/alpmix.toml tone --corner typical``, same
-tree) measured 31.87 dB of gain on transistors against 31.79 dB from the model, a gain_error_db of
-0.09 dB. The slow and fast corners were not run with the tone on that tree. With the TIA of commit
-315f556 the model bench gave 31.12, 31.55 and 28.59 dB (typical, slow, fast), against the
-30.97, 31.43 and 28.48 dB that the second release's CI measured on transistors with that TIA.
+.. list-table:: Conversion gain at 4 MHz IF, model against transistors in the same tone run
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (dB)
+     - Model (dB)
+     - gain_error_db
+     - Zin, transistors (ohm)
+     - Zin, model (ohm)
+   * - typical
+     - 31.75
+     - 31.66
+     - 0.08
+     - 45.3 -20.9j
+     - 51.6 -20.1j
+   * - slow
+     - 32.84
+     - 32.43
+     - 0.40
+     - 42.5 -16.6j
+     - 48.8 -15.1j
+   * - fast
+     - 28.79
+     - 28.83
+     - 0.04
+     - 54.2 -30.7j
+     - 61.3 -32.6j
 
 With the planted fault ``tia_pair_quarter_width`` (the input pair drawn at a quarter of its width)
-the model bench reads 7.76, 11.95 and 9.00 dB (typical, slow, fast), so the noise figure row fails
-at every corner.
+on a patched copy of the working tree before commit da5643c, whose common-mode sink was sized
+differently, the model bench read 7.76, 11.95 and 9.00 dB (typical, slow, fast). In the CI run of
+da5643c signoff's faults check shows the noise figure row failing with the fault applied.

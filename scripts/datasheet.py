@@ -80,27 +80,32 @@ def results_table(run, values, label):
         unit = row.get("unit", "")
         if "min" in row:
             limit, sense = f"at least {row['min']:g} {unit}", 1
-        else:
+        elif "max" in row:
             limit, sense = f"at most {row['max']:g} {unit}", -1
+        else:
+            limit, sense = "printed", -1
         bound = row.get("min", row.get("max"))
         if row.get("stretch"):
             limit += " (stretch)"
         cells, margins = [], []
         for corner in CORNERS:
             found = [value for (name, where), value in values.items()
-                     if name == row["name"] and where.split("_sample")[0] == corner]
+                     if name == row["name"] and where.split(" sample")[0] == corner]
             if not found:
                 cells.append("")
                 continue
             worst = min(found) if sense > 0 else max(found)
-            margins.append(sense * (worst - bound))
+            if bound is not None:
+                margins.append(sense * (worst - bound))
             text = f"{worst:.4g}"
             if len(found) > 1:
                 text += f" (worst of {len(found)})"
             cells.append(text)
-        margin = f"{min(margins):.3g} {unit}" if margins else "no figure"
+        margin_unit = "dB" if unit == "dBm" else unit
+        margin = f"{min(margins) + 0.0:.3g} {margin_unit}".strip() if margins else ("" if bound is None else "no figure")
+        view = "model against extracted array" if row["name"] == "model_agreement" else VIEWS.get(bench, "")
         lines += [f"   * - {row['about']}", f"     - {limit}", *[f"     - {cell}" for cell in cells],
-                  f"     - {margin}", f"     - {VIEWS.get(bench, '')}"]
+                  f"     - {margin}", f"     - {view}"]
     return "\n".join(lines) + "\n"
 
 
@@ -156,15 +161,19 @@ def plot_wake(run, label, path):
     figure, (cm_axis, current_axis) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for corner, colour in zip(CORNERS, ("C0", "C1", "C3")):
         data = measure.read_table(os.path.join(run, "spec", "wake", corner, "wake.dat"))
-        t = data["time"] * 1e9
-        cm_axis.plot(t, data["out_cm"], colour, lw=0.8, label=corner)
-        current_axis.plot(t, data["idd"] * 1e3, colour, lw=0.4)
-        ready = t[np.argmax(data["ready"] > data["supply"][-1] / 2)]
+        grid = np.arange(0, data["time"][-1], 10e-12)
+        span = int(round(8 * 2 / 867.84e6 / 10e-12))
+        window = np.ones(span) / span
+        t = grid[span - 1:] * 1e9
+        for axis, name, scale in ((cm_axis, "out_cm", 1), (current_axis, "idd", 1e3)):
+            smooth = np.convolve(np.interp(grid, data["time"], data[name]), window, mode="valid")
+            axis.plot(t, smooth * scale, colour, lw=0.9, label=corner)
+        ready = data["time"][np.argmax(data["ready"] > data["supply"][-1] / 2)] * 1e9
         current_axis.axvline(ready, color=colour, lw=0.8, ls="--")
     cm_axis.set(ylabel="output CM (V)")
-    current_axis.set(xlabel="time after en low at 0, en high at 5 ns (ns)", ylabel="supply (mA)", ylim=(0, 15))
+    current_axis.set(xlabel="time (ns), en rises at 5 ns", ylabel="supply (mA)", ylim=(0, 12))
     cm_axis.legend(fontsize=7)
-    figure.suptitle(f"Wake-up on transistors (dashed: ready), {label}", fontsize=8)
+    figure.suptitle(f"Wake-up on transistors, averaged over 8 LO periods (dashed: ready), {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

@@ -261,6 +261,18 @@ def test_tia_parameters_split_cfb_from_cin():
         model_bench.tia_parameters(values)
 
 
+def test_tia_parameters_refuse_a_negative_capacitance():
+    print("node impedance that leaves a negative Cin")
+    rfb, cfb = 6e3, 1.2e-12
+    a_if = model.amplifier_gain(F_IF, 24.0, (9.6e6,))
+    z_node = model.feedback_impedance(F_IF, rfb, cfb) / (1 + a_if)
+    z_node = 1 / (1 / z_node - 2j * math.pi * F_IF * 5e-12)
+    values = {"rfb_ohm": rfb, "a0": 24.0, "amp_pole_hz": 9.6e6, "vn_diff_nv": 1.8, "c_lo_pf": 23.0,
+              "znode_re_ohm": z_node.real, "znode_im_ohm": z_node.imag, "a_if_re": a_if.real, "a_if_im": a_if.imag}
+    with pytest.raises(MeasureError):
+        model_bench.tia_parameters(values)
+
+
 def test_port_admittances_need_a_path():
     print("RF input that passes nothing")
     values = {f"{name}_{part}": 0.0 for name in ("y11", "y12", "y21", "y22") for part in ("re", "im")}

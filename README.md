@@ -1,6 +1,6 @@
 # Alpmix
 
-Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path passive mixer-first design: the 50 ohm antenna drives four NMOS switches directly, and two transimpedance amplifiers (TIAs) behind them set both the conversion gain and the input match. Each switch carries a 5-bit DAC of unit switches whose code trims the LO leakage of its path. A small sequencer, clocked by the divided LO, wakes the receiver from its enable pin in about 200 ns and raises `ready`.
+Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path passive mixer-first design: the 50 ohm antenna drives four NMOS switches directly, and two transimpedance amplifiers (TIAs) behind them set both the conversion gain and the input match. Each switch carries a 5-bit DAC of unit switches whose code trims the LO leakage of its path. A small sequencer, clocked by the divided LO, wakes the receiver from its enable pin in under 200 ns and raises `ready`. doc/datasheet.rst is the integrator's view, with the pins, the wake-up and power-down behaviour, the trim procedure and the plots.
 
 ```
             en ──► sequencer (SystemVerilog, clocked by lo_div) ──► bias_en, drv_en, tia_rst, ready
@@ -15,33 +15,34 @@ Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path pass
 
 ## Results
 
-The switch array is drawn (layout/alpmix_switch_array.py) and every bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The view column says which. Figures at the three locked corners come from `signoff run signoff/alpmix.toml` in the clean-clone run of `.ci/run` at commit d4f194d; the TIA's noise and Zbb come from `signoff sim signoff/alpmix.toml tianoise --corner typical,slow,fast` on the tree of commit fe774a4, as no row of the specification reads them yet. Each bench prints the analysis time that ngspice reports (`ngspice_s`).
+Every row of the specification is met at every locked corner, and `signoff run signoff/alpmix.toml` ends with SIGNOFF PASS. The figures come from the clean-clone run of `.ci/run` at commit da5643c (25 minutes of wall time, 144 CPU minutes of user time). The switch array is drawn (layout/alpmix_switch_array.py) and every transistor bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The noise figure is an estimate of the four-path model, fed by block simulations at each corner (doc/model.rst).
 
 | Figure | Specification | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, −40 C) | Fast (ff, 1.32 V, 105 C) | View | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain at 4 MHz IF | ≥ 26 dB | 30.97 dB | 31.43 dB | 28.48 dB | extracted array | tone |
-| S11 at 437.92 MHz | ≤ −9 dB | −12.26 dB | −13.12 dB | −10.43 dB | extracted array | tone |
-| Input impedance at 437.92 MHz | | 46.4 − j24.0 Ω | 46.0 − j21.4 Ω | 53.5 − j32.4 Ω | extracted array | tone |
-| Image rejection of I + jQ | ≥ 25 dB | 68.7 dB | 56.9 dB | 57.6 dB | extracted array | tone |
-| Active power | ≤ 10 mW at typical | 9.35 mW | 7.96 mW (no row) | 10.90 mW (no row) | extracted array | tone |
-| Wake-up time | ≤ 300 ns | 162.4 ns | 147.9 ns | 129.0 ns | extracted array | wake |
-| Power-down current | ≤ 10 uA at fast | | | 3.75 uA | extracted array | pdn |
-| TIA differential phase margin | ≥ 45° | 65.3° | 62.7° | 70.9° | schematic (TIA and bias) | loop |
-| TIA common-mode phase margin | ≥ 45° | 63.0° | 65.9° | 69.7° | schematic (TIA and bias) | loop |
-| LO leakage at mid-scale codes, ten samples | printed | −68.8 to −54.4 dBm | | | extracted array | leak |
-| Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −9.13 dBm (unmet) | | | extracted array | iip3 |
-| Gap between phases at the switch threshold | −10 to 40 ps (design target) | 5.4 to 6.0 ps | 30.7 to 32.0 ps | −1.7 to −0.7 ps | extracted array | tone |
-| Switch gate ramp, 10 to 90% | about 60 ps at most (design target) | 45.2 ps | 58.8 ps | 37.6 ps | extracted array | tone |
-| TIA input noise at 2 MHz, differential | ≤ 2.5 nV/√Hz (noise budget) | 1.76 nV/√Hz | 1.39 nV/√Hz | 2.27 nV/√Hz | schematic (TIA and bias) | tianoise |
-| Zbb per node at 4 MHz | | 273 − j3 Ω | 197 + j11 Ω | 403 − j50 Ω | schematic (TIA and bias) | tianoise |
+| Conversion gain at 4 MHz IF | ≥ 26 dB | 31.75 dB | 32.84 dB | 28.79 dB | extracted array | tone |
+| S11 at 437.92 MHz | ≤ −9 dB | −13.16 dB | −14.24 dB | −10.90 dB | extracted array | tone |
+| Input impedance at 437.92 MHz | | 45.3 − j20.9 Ω | 42.5 − j16.6 Ω | 54.2 − j30.7 Ω | extracted array | tone |
+| Model gain against transistors | ≤ 1 dB | 0.08 dB | 0.40 dB | 0.04 dB | model against extracted array | tone |
+| DSB noise figure at 2 MHz | ≤ 6 dB | 3.35 dB | 2.86 dB | 4.36 dB | model | model |
+| Image rejection of I + jQ | ≥ 25 dB | 80.9 dB | 58.1 dB | 56.6 dB | extracted array | tone |
+| Active power | ≤ 10 mW at typical | 9.35 mW | 7.97 mW (no row) | 10.90 mW (no row) | extracted array | tone |
+| Wake-up time | ≤ 300 ns | 163.3 ns | 158.4 ns | 184.4 ns | extracted array | wake |
+| Power-down current | ≤ 10 uA at fast | | | 3.90 uA | extracted array | pdn |
+| LO leakage after trim, worst of ten samples | ≤ −60 dBm | −73.8 dBm | | | extracted array | leak |
+| LO leakage at mid-scale codes, ten samples | printed | −69.0 to −54.2 dBm | | | extracted array | leak |
+| TIA differential phase margin | ≥ 45° | 61.7° | 58.4° | 67.4° | schematic (TIA and bias) | loop |
+| TIA common-mode phase margin | ≥ 45° | 61.9° | 61.6° | 65.3° | schematic (TIA and bias) | loop |
+| Sequencer bench, failed checks | 0 | 0 | | | RTL and kit cells | seq |
+| Sequencer reset test, unknown outputs | 0 | 0 | | | RTL | seq |
+| Sequencer routing violations | 0 | 0 | | | stock flow | flow |
+| Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.901 / 0.078 ns | | | stock flow | flow |
+| Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −8.96 dBm (unmet) | | | extracted array | iip3 |
 
-On the schematic alone (`signoff sim signoff/alpmix.toml tone --schematic --corner typical,slow,fast` on the tree of commit fe774a4), the gain reads 31.04 / 31.55 / 28.52 dB and S11 −12.52 / −13.40 / −10.62 dB (typical / slow / fast), which holds the design targets of 27 dB and −10 dB on the schematic, kept as margin for the drawn array and mismatch; the drawn array costs 0.04 to 0.12 dB of gain and 0.2 to 0.3 dB of S11. signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array.
-
-The noise figure, the trimmed LO leakage and the model's agreement with the transistors come with the model in the third release; `signoff/pending` lists them. The crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs) are recorded in doc/crossed_corners.rst, and five mismatch samples of the tone bench at typical in doc/mismatch.rst; both run outside CI. At ff, 1.08 V, 105 C the TIA's open-loop gain falls to 19.5 dB and the tone bench reads 24.6 dB of gain and −7.6 dB of S11, against the 26 and −9 that the specification holds at its locked corners; the case is listed in `signoff/pending` as crossed_ff_low, with its analysis in doc/attempts/crossed_ff_low.rst. The other five crossed corners meet every row.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst.
 
 ## Getting started
 
-You need the tools of the chip machine on your path (`ngspice` 45 with its XSPICE code models, `iverilog` 13, `yosys` with read_slang, and the IHP SG13G2 kit under `$PDK_ROOT`), Python 3.11 with `venv`, and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
+You need the tools of the chip machine on your path (`ngspice` 45 with its XSPICE code models and shared library, `iverilog` 13, `yosys` with read_slang, the stock OpenROAD flow under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`), Python 3.11 with `venv`, and the sign-off tool `signoff`. The project needs `signoff`: it runs every bench at every corner and judges each figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up and the work:
 
@@ -50,25 +51,28 @@ make run     # builds the sequencer and the Python environment, prints gain, S11
 make test    # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 ```
 
-`make gain`, `make s11` and `make wake` print one figure each. A bench can be run alone at one corner with `signoff sim signoff/alpmix.toml BENCH --corner typical`. Two targets run outside CI and write their tables into doc/: `make crossed` (the crossed corners; 70 minutes on three cores here) and `make mismatch` (five mismatch samples of the tone bench at typical). `make doc/alpmix_switch_array.png` redraws the layout plot.
+`make gain`, `make s11` and `make wake` print one figure each, and `make sequencer` prints the sequencer's bench and flow figures. A bench can be run alone at one corner with `signoff sim signoff/alpmix.toml BENCH --corner typical`. After `make test`, `make datasheet` writes the datasheet's results table and plots from its run folder. Two targets run outside CI and write their tables into doc/: `make crossed` (the crossed corners, about 220 CPU minutes) and `make mismatch` (five mismatch samples of the tone bench at typical). `make doc/alpmix_switch_array.png` redraws the layout plot.
 
 ## Benches
 
-Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are the ngspice analysis times of the CI run at commit d4f194d, on 8 cores all busy, except tianoise and lopath, which CI does not run (their times are from `signoff sim` runs on the tree of commit fe774a4). That whole CI run took 24 minutes of wall time and 148 CPU minutes of user time.
+Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are those of the CI run at commit da5643c, on 8 cores all busy: the ngspice analysis time that each bench prints (`ngspice_s`), or the command's own CPU time (`cpu_s`).
 
 | Bench | What it runs | Prints | CPU a run |
 |---|---|---|---|
-| tone | The receiver woken through its sequencer, a 437.92 MHz tone from 50 ohm, 460 ns; one IF period after ready | gain, S11, Zin, IRR, power, gap, ramp, ready | 1150 to 1338 s |
-| wake | The receiver woken through its sequencer, 300 ns | wake-up time, input common-mode error, final supply current | 795 to 902 s |
-| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes and sleeps again in 240 ns | sleeping current of each block, shutdown | 31 + 563 s at fast |
-| leak | The core woken by sources, quiet antenna, 180 ns, ten mismatch samples | untrimmed LO leakage at the RF port | 234 to 254 s a sample |
-| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset and a pilot, 350 ns | out-of-band IIP3 | 491 s |
+| tone | The receiver woken through its sequencer, a 437.92 MHz tone from 50 ohm, 460 ns, one IF period after ready; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, ready, the model's gain and its error | 1183 to 1351 s |
+| wake | The receiver woken through its sequencer, 300 ns | wake-up time, input common-mode error, final supply current | 656 to 731 s |
+| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes and sleeps again in 240 ns | sleeping current of each block, shutdown | 519 s at fast |
+| leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, the model's code search, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, codes | 227 to 249 s a sample |
+| model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 26 to 31 s |
+| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset and a pilot, 350 ns | out-of-band IIP3 | 467 s |
 | loop | TIA and bias, AC loop gains with the loops broken | DM and CM phase margins | 5 to 11 s |
-| tianoise | TIA and bias, .noise from 2 ohm a side and AC | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb at 4 MHz | 3 to 6 s (not run by CI: no row reads it) |
+| seq | The sequencer's self-checking Icarus bench and reset test, and its synthesised netlist | failures, reset unknowns | 1 s |
+| flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 127 s |
+| tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 3 to 6 s |
 | lopath | LO divider, drivers and switch array (in sweeps/alpmix_crossed.toml, run by make crossed) | gap, ramp, widths, duties, header droop, LO path current | about 60 s |
 | array | Switch array alone (signoff/alpmix_switch_array.toml) | worst Rsw of the four paths | under 1 s |
 
-The tone, wake and pdn benches wake the receiver through its sequencer, co-simulated from the RTL. The leak and iip3 benches measure steady-state figures and wake the analog core by sources, without the sequencer: en, bias_en and drv_en rise at 1 ns and the TIA reset is released at 50 ns (benches/awake.inc). This saves about 150 ns of sequencer counts in each run, and half of the time points of those that remain, which the bridge that clocks the co-simulated sequencer costs.
+The tone, wake and pdn benches wake the receiver through its sequencer, co-simulated from the RTL. The leak and iip3 benches measure steady-state figures and wake the analog core by sources, without the sequencer: en, bias_en and drv_en rise at 1 ns and the TIA reset is released at 50 ns (benches/awake.inc). ngspice cuts its truncation tolerance from 7 to 1 whenever XSPICE devices are present, which doubles the time points of a whole-receiver run, and overriding it stopped the co-simulation with a time reversal at the fast corner. The leak command therefore stands in for ready with three checks: the switch gates swing, the supply current is at least half the typical current, and every code pin sits at its level.
 
 ## Ports
 
@@ -87,7 +91,7 @@ The switch phases run ph0 (I+), ph1 (Q−), ph2 (I−), ph3 (Q+), so an upper-si
 
 ## Wake-up sequence
 
-The sequencer counts lo_div cycles (2.304 ns) once the release of en has passed a two-stage synchroniser.
+The sequencer counts lo_div cycles (2.304 ns) once the release of en has passed a two-stage synchroniser. Every output comes from a flop, which en low clears at once.
 
 | Event | Count |
 |---|---|
@@ -104,16 +108,19 @@ While `tia_rst` is asserted the TIA inputs and outputs and the RF node are held 
 |---|---|
 | `spice/` | One hand-written subcircuit for each block, and `alpmix.spice`, which wires them with the sequencer |
 | `rtl/` | The sequencer in SystemVerilog |
-| `sim/` | The co-simulation wrapper of the sequencer for ngspice's d_cosim |
-| `benches/` | ngspice testbenches and their Python post-processing |
-| `alpmix/` | Measurement code (phasors, S11, IRR, gain, settling, wake-up) |
-| `scripts/` | Sequencer synthesis to kit cells, for its sleep current, and the writer of the sweep tables |
+| `sim/` | The co-simulation wrapper of the sequencer for ngspice's d_cosim, and its Icarus testbench and reset test |
+| `flow/` | The stock OpenROAD flow's configuration and constraints for the sequencer, and its run script |
+| `benches/` | ngspice testbenches, the command benches and their Python post-processing |
+| `alpmix/` | The four-path model (noise, gain, input impedance, LO leakage and code search) and the measurement code |
+| `scripts/` | Sequencer synthesis to kit cells, the writer of the sweep tables, and the datasheet's generator |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code |
+| `tests/` | Tests of the model and the measurement code, a brute-force four-path calculation, and the planted faults |
 | `layout/` | The klayout.db script that draws the switch array |
 | `sweeps/` | The crossed-corner and mismatch configurations, run outside CI |
-| `doc/` | The design review, the design failures, the attempts on rows, the crossed-corner and mismatch tables, and the layout plot |
+| `doc/` | The datasheet, the model, the design review, the design failures, the attempts on rows, the crossed-corner and mismatch tables, and the plots |
 
 ## Status
 
-This is the second release. The TIA meets its noise budget, the LO drivers set the gap between phases by logic, the switch array is drawn, clean in DRC, matched in LVS and extracted through `signoff` (signoff/alpmix_switch_array.toml), and every row with a bench is met at every locked corner; the crossed corner ff at 1.08 V and 105 C misses gain and S11 and is listed as pending. Two planted faults guard the TIA's common-mode loop (`cmfb_lag_to_output`) and the drawn array (`array_shared_middle`). The noise and leakage model, the trim search, the sequencer's own bench and flow, the model and logic faults and the datasheet come in the third release and are listed in `signoff/pending`, together with the out-of-band IIP3 stretch row, which is printed as unmet.
+This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds one row, the out-of-band IIP3 stretch row (−8.96 dBm against +5 dBm), which gates nothing. It needs a baseband that holds two −30 dBm blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
+
+Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 163 ns against a 150 ns target, and the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 27% of the noise power at typical. At the crossed corner ff, 1.08 V, 105 C, S11 keeps only 0.07 dB of margin (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.

@@ -34,7 +34,7 @@ en is set as a false path. It clears every flop asynchronously, and its release 
 
 The density and coverage rules of the kit's deck are judged on the whole chip after fill, and a 100 um block cannot meet them on its own. They are printed apart as density_items. The bench checks each slack against the worst path of 6_finish.rpt and prints the corner that set it. It gives no figure when a report is missing or garbled, when the two sources disagree, or when the final constraints lack the derates.
 
-One run of the flow bench (`signoff sim signoff/alpmix.toml flow --corner typical`, on the working tree after commit 315f556) placed 57 cells and read:
+The flow bench in the CI run (`signoff run signoff/alpmix.toml`) of commit da5643c placed 57 cells and read:
 
 | Figure | Value | Corner |
 |---|---|---|
@@ -43,4 +43,4 @@ One run of the flow bench (`signoff sim signoff/alpmix.toml flow --corner typica
 | hold_slack_ns | 0.0781 | fast |
 | density_items | 15 | |
 
-It took 137 s of CPU and 151 s of wall time.
+It took 127 s of CPU.
