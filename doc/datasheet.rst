@@ -17,7 +17,7 @@ Block diagram
                              bias ──► TIA (I) ──► out_ip, out_in
                                   └─► TIA (Q) ──► out_qp, out_qn
 
-The bench supplies the LO at twice the carrier. A static divide-by-two and AND gates make four non-overlapping 25 % phases, and the switches connect the RF node in turn to the I+, Q−, I− and Q+ inputs of the TIAs (ph0 to ph3). An upper-sideband tone at 437.92 MHz therefore appears at +4 MHz in I + jQ.
+The lo pin takes the LO at twice the carrier. A static divide-by-two and AND gates make four non-overlapping 25 % phases, and the switches connect the RF node in turn to the I+, Q−, I− and Q+ inputs of the TIAs (ph0 to ph3). An upper-sideband tone at 437.92 MHz therefore appears at +4 MHz in I + jQ.
 
 Pins
 ----

@@ -254,6 +254,5 @@ da5643c. All of the model's figures are estimates.
      - 61.3 -32.6j
 
 With the planted fault ``tia_pair_quarter_width`` (the input pair drawn at a quarter of its width)
-on a patched copy of the working tree before commit da5643c, whose common-mode sink was sized
-differently, the model bench read 7.76, 11.95 and 9.00 dB (typical, slow, fast). In the CI run of
-da5643c signoff's faults check shows the noise figure row failing with the fault applied.
+the model bench read 8.25, 14.35 and 9.25 dB (typical, slow, fast) in signoff's faults check of the
+same CI run, so the noise figure row fails at every corner.
