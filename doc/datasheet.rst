@@ -111,7 +111,7 @@ Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / 
 10      -56.64          -87.20            -75.93           18 / 26 / 16 / 16
 ======  ==============  ================  ===============  ===========================
 
-The prediction is only what is left after rounding to whole codes, so it reads far below the confirmed figure. The confirmed residue of 20 to 70 uV comes from the spread of the LSB phasor between samples and the slow drift of the mid-scale leakage, which the model does not predict.
+The prediction is only what is left after rounding to whole codes, so it reads far below the confirmed figure. The confirmed residue of 27 to 65 uV comes from the spread of the LSB phasor between samples and the slow drift of the mid-scale leakage, which the model does not predict.
 
 .. image:: plot_leakage.png
 

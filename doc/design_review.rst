@@ -59,7 +59,7 @@ Review of the plan
      - A trim characterised on another netlist than the confirming run meets another mismatch draw and leaves about −53 dBm.
      - Blocks lo_leakage
      - The search and its confirmation run in one ngspice session on the netlist that sign-off supplies.
-     - The leak command prints the untrimmed, predicted and confirmed leakage and the codes of each of ten samples. Predicted and confirmed do not agree within 3 dB: the prediction is only the rounding residue of whole codes, while the confirmed residue of 20 to 70 uV comes from the spread of the LSB phasor and the slow drift of the untrimmed leakage. Every sample is still trimmed below -73 dBm in one step.
+     - The leak command prints the untrimmed, predicted and confirmed leakage and the codes of each of ten samples. Predicted and confirmed do not agree within 3 dB: the prediction is only the rounding residue of whole codes, while the confirmed residue of 27 to 65 uV comes from the spread of the LSB phasor and the slow drift of the untrimmed leakage. Every sample is still trimmed below -73 dBm in one step.
    * - 10
      - With the clock stopped by en, a sequencer that clears only on a clock edge keeps the TIAs drawing 3.4 mA in sleep.
      - Blocks power_down
