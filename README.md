@@ -38,7 +38,7 @@ Every row of the specification is met at every locked corner, and `signoff run s
 | Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.901 / 0.078 ns | | | stock flow | flow |
 | Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −8.96 dBm (unmet) | | | extracted array | iip3 |
 
-signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
 
 ## Getting started
 
@@ -51,7 +51,7 @@ make run     # builds the sequencer and the Python environment, prints gain, S11
 make test    # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 ```
 
-`make gain`, `make s11` and `make wake` print one figure each, and `make sequencer` prints the sequencer's bench and flow figures. A bench can be run alone at one corner with `signoff sim signoff/alpmix.toml BENCH --corner typical`. After `make test`, `make datasheet` writes the datasheet's results table and plots from its run folder. Two targets run outside CI and write their tables into doc/: `make crossed` (the crossed corners, about 220 CPU minutes) and `make mismatch` (five mismatch samples of the tone bench at typical). `make doc/alpmix_switch_array.png` redraws the layout plot.
+`make gain`, `make s11` and `make wake` print one figure each, and `make sequencer` prints the sequencer's bench and flow figures. A bench can be run alone at one corner with `signoff sim signoff/alpmix.toml BENCH --corner typical`. After `make test`, `make datasheet` writes the datasheet's results table and plots from its run folder. Two targets run outside CI and write their tables into doc/: `make crossed` (the crossed corners, 256 CPU minutes of ngspice time in its last run) and `make mismatch` (five mismatch samples of the tone bench at typical, 157 CPU minutes). `make doc/alpmix_switch_array.png` redraws the layout plot.
 
 ## Benches
 
