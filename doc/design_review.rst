@@ -181,7 +181,7 @@ The first release was simulated at three corners, and its circuits, benches and 
    * - 28
      - At the crossed corner ff, 1.08 V, 105 C with the passives at bcs, the TIA's open-loop gain falls to 19.5 dB (26.9 at typical, 23.6 at the locked fast corner), Zbb rises to 554 − j181 ohm, and the tone bench on the extracted array reads Zin 62.8 − j49.5 ohm, S11 −7.6 dB and a gain of 24.6 dB, against −9 and 26 at the locked corners. The other five crossed corners meet every row.
      - Misses gain and s11 at a corner that the specification's ranges allow but do not lock
-     - The third release widens the common-mode sink and its replica, lowers the first-stage loads to 300 ohm and the source resistor to 65 ohm, and raises the output shunt to 3 kohm, so that the output stage and the sink stay in saturation there (doc/attempts/crossed_ff_low.rst).
+     - The third release widens the common-mode sink and its replica, lowers the first-stage loads to 300 ohm and the source resistor to 65 ohm, and raises the output shunt to 3 kohm, so that the output stage reaches the edge of saturation there and the sink stays within 10 mV of it; A0 rises from 19.5 to 22.2 dB (doc/attempts/crossed_ff_low.rst).
      - ``make crossed`` (doc/crossed_corners.rst).
 
 Review of the second release

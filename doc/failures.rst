@@ -112,7 +112,7 @@ Awake operating point without convergence
    The first version of those benches started from the operating point of the awake core. It converged at typical without mismatch and in three samples, but in the CI run it failed with 'timestep too small' in two of ten samples (4 and 6), which left the untrimmed leakage of those samples unmeasured. The benches now start from the sleeping operating point, which converges in every run so far, and wake the core by sources.
 
 TIA gain collapse at ff, 1.08 V, 105 C
-   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. A wider output stage does not help, because its lower Vgs pulls the sink's node down by as much as it gains. The sink is now twice as wide, the first-stage loads 300 ohm instead of 380, and the source resistor 65 ohm instead of 114, so both devices stay in saturation there. A0 at that corner rose to 22.2 dB, and the tone bench reads 26.9 dB of gain and -9.07 dB of S11 (doc/attempts/crossed_ff_low.rst).
+   The crossed-corner run found the TIA's open-loop gain at 19.5 dB at ff, 1.08 V, 105 C with the passives at bcs, against 26.9 dB at typical. Zbb rose to 554 - j181 ohm, and the tone bench read 24.6 dB of gain and -7.6 dB of S11 there. There the output-stage NMOS and the common-mode sink fall into triode: the outputs sit at a VCM of 0.28 V, and the output devices have 0.18 V across them against a Vdsat of 0.23 V. A wider output stage does not help, because its lower Vgs pulls the sink's node down by as much as it gains. The sink is now twice as wide, the first-stage loads 300 ohm instead of 380, and the source resistor 65 ohm instead of 114, so the output stage ends at the edge of saturation there and the sink only 9 mV into triode. A0 at that corner rose to 22.2 dB, and the tone bench reads 26.9 dB of gain and -9.07 dB of S11 (doc/attempts/crossed_ff_low.rst).
 
 Sink too slow and trim off-centre in reset
    A four-times wider common-mode sink, fed by a replica of 2% of the pair, charged its gate slowly after bias_en. During reset the first stage's common node rose, the output stage pulled the held outputs and VCM down, and at the slow corner the input common mode at ready was 11.9 mV from its final value. At a sink ratio of 25 the trim that the precharge holds in reset was twice its closed-loop value at ff, 1.08 V, 105 C, so the output common mode overshot by 100 mV at the release and settled after ready. The sink is now twice as wide, its replica carries 4% of the pair, and the ratio is 24.6.

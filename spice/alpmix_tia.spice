@@ -32,7 +32,7 @@ xpsua da da tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; sinks most of the t
 xpsub db db tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; matched half
 
 * First stage loads
-xrla da vx vss rppd w=20u l=22.87u                          ; 300 ohm, first stage gain 6 to 7, 0.25 V drop leaves the sink room at ff 1.08 V
+xrla da vx vss rppd w=20u l=22.87u                          ; 300 ohm, first stage gain near 6, 0.25 V drop leaves the sink room at ff 1.08 V
 xrlb db vx vss rppd w=20u l=22.87u                          ; matched half
 xnca da onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
 xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
@@ -45,8 +45,8 @@ xprra nf inp tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half, 4% of
 xprrb nf inn tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half
 xnfr nf nf vss vss sg13_lv_nmos w=16.25u l=0.5u ng=4        ; 68 uA replica diode, ratio 24.6 puts the trim in reset near its closed-loop value
 xnfp nf onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; parks the sink gate low
-xnfx vx nf vss vss sg13_lv_nmos w=400u l=0.5u ng=100        ; 25x, 1.5 mA, Vdsat 0.18 V at ff 105 C where vx sits near 0.17 V
-xnct vx g vss vss sg13_lv_nmos w=32u l=0.5u ng=4            ; trim, 0.14 to 0.16 mA with its gate near ob at every corner
+xnfx vx nf vss vss sg13_lv_nmos w=400u l=0.5u ng=100        ; 25x, 1.5 mA, low Vdsat for vx near 0.17 V at ff 105 C, where it ends 10 mV into triode; only the common mode sees vx
+xnct vx g vss vss sg13_lv_nmos w=32u l=0.5u ng=4            ; trim, 0.13 to 0.19 mA with its gate near ob at every corner
 
 * Output stage
 xnop outp da vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; 0.5 mA, long L for flicker, wide for gm against the source noise
@@ -56,7 +56,7 @@ xpocp ocp onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tai
 xpocn ocn onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tail's density
 xpop ccp ib ocp vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
 xpon ccn ib ocn vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
-xrd outp outn vss rsil w=2u l=859.70u                       ; 3 kohm across the outputs, second stage gain near 3.5 for the lower first stage
+xrd outp outn vss rsil w=2u l=859.70u                       ; 3 kohm across the outputs, second stage gain near 4 for the lower first stage
 
 * Output limiter
 * The cascode gate follows the output common mode slowly. If the outputs rise

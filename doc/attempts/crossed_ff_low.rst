@@ -10,7 +10,7 @@ Every other figure there held: IRR 50.5 dB, wake-up 175.7 ns, DM and CM phase ma
 
 Cause, from the tianoise bench at the same corner in the same run: the TIA's open-loop gain is 19.5 dB (9.4), against 26.9 dB at typical, 29.0 dB at slow and 23.6 dB at the locked fast corner, so Zbb at 4 MHz rises to 554 - j181 ohm (273 - j3 at typical). The real part of Zin follows Zbb, and the 34 pF on each baseband node turns the larger Zbb capacitive, which the mixer carries to the RF port. The gain falls with it, since less RF current reaches the TIAs. An operating point of the same tianoise deck at ff_low and at typical (an ``op`` with the devices' Vds and Vdsat printed, run by hand on copies of the run folders) shows where the gain goes. At ff_low the outputs sit at VCM, 0.28 V, and the output-stage NMOS (xnop, xnon) has 0.18 V across it against a Vdsat of 0.23 V, so it is in triode: its gm falls from 5.1 to 3.8 mS and its gds doubles from 0.36 to 0.75 mS. The common-mode sink (xnfx) is in triode too (0.16 V against 0.22 V), and the input pair has only 0.03 V of Vds above its Vdsat. At typical all three are in saturation, the output stage by only 4 mV (0.189 V against 0.185 V). Vdsat rises at 105 C while VCM, which follows a quarter of the supply, falls at 1.08 V.
 
-Attempt 1, with two corrections on the way, kept. The sum of the two saturation voltages below the outputs sets the headroom, not either device alone: widening the output stage lowers its Vdsat but also its Vgs, which pulls da and so vx down by the same amount. The room was therefore found in the common-mode sink and the first-stage load drop. The first-stage loads fall from 380 to 300 ohm, the source resistor xry from 114 to 65 ohm, the output shunt xrd rises from 2.2 to 3 kohm to hold A0, and the sink and its replica diode are wider at a slightly lower ratio (400/0.5 um against 16.25/0.5 um). Operating points of the tianoise deck at ff_low, run by hand on copies of its run folders, then show the output stage and the sink in saturation, and A0 rises from 19.5 to 22.2 dB.
+Attempt 1, with two corrections on the way, kept. The sum of the two saturation voltages below the outputs sets the headroom, not either device alone: widening the output stage lowers its Vdsat but also its Vgs, which pulls da and so vx down by the same amount. The room was therefore found in the common-mode sink and the first-stage load drop. The first-stage loads fall from 380 to 300 ohm, the source resistor xry from 114 to 65 ohm, the output shunt xrd rises from 2.2 to 3 kohm to hold A0, and the sink and its replica diode are wider at a slightly lower ratio (400/0.5 um against 16.25/0.5 um). Operating points of the tianoise deck at ff_low, run by hand on copies of its run folders, then show the output stage at the edge of saturation (0.224 V against a Vdsat of 0.223 V, from 0.179 against 0.226) and the sink 9 mV into triode (0.174 V against 0.183 V, from 52 mV), and A0 rises from 19.5 to 22.2 dB. The sink's node is the first stage's common mode, so its triode region costs common-mode loop gain, not differential gain.
 
 The two corrections came from the wake bench. A four-times wider sink fed by the old replica (2% of the pair) charged its 3 pF gate slowly after bias_en, so during reset the first stage's common node rose, the output stage pulled the held outputs and VCM down, and the input common mode at ready was 11.9 mV from its final value at the slow corner (limit 10 mV). The sink is now twice as wide and its replica carries 4% of the pair, which charges the gate as fast as before. With a sink ratio of exactly 25, the trim that the common-mode precharge holds in reset was twice its closed-loop value at ff_low, the output common mode overshot by 100 mV at the release and settled 12 ns after ready. A ratio of 24.6 puts the trim in reset near its closed-loop value at every corner.
 
