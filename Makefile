@@ -77,10 +77,10 @@ datasheet: $(VENV)/done
 	$(VENV)/bin/python scripts/datasheet.py build/signoff/alpmix
 
 # Crossed corners and mismatch, outside CI
-CROSSED := ff_low,ss_high,sf,fs,tt_rc_wcs,tt_rc_bcs
+CROSSED := ss_hot,ss_high,ss_high_hot,ff_low,ff_cold_low,ff_cold,tt_hot,sf,fs,tt_rc_wcs,tt_rc_bcs
 
 crossed: all
-	-signoff sim sweeps/alpmix_crossed.toml lopath loop tianoise tone wake --corner $(CROSSED) \
+	-signoff sim sweeps/alpmix_crossed.toml lopath loop tianoise model tone wake --corner $(CROSSED) \
 		--out build/signoff/crossed | tee build/crossed.log
 	$(VENV)/bin/python scripts/record_sweep.py "Crossed corners" build/crossed.log "make crossed" > doc/crossed_corners.rst
 
