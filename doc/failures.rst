@@ -149,3 +149,6 @@ Unknown commands reported as success
 
 Pause check lost to rounding
    A transient whose end equalled the last pause failed the "pause reached" check by rounding (ended at 145.200 ns, before 145.200 ns). The session now runs one LO period past its last window.
+
+LO ramp at ss, 1.08 V, 105 C
+   The phase drivers were sized for a 58 ps ramp at the slow corner (ss, 1.08 V, -40 C), but at ss, 1.08 V and 105 C, which no locked corner covers, the lopath bench read 64.4 ps at the phase pins. Hot devices at the low supply drive less current than cold ones. The output stage is now 30% wider (120/50 um) with its c stage in step, which gives at most 58.0 ps at every corner of the range and leaves 2 ps for the array's gate wiring. The LO path draws 2.41 mA at typical, up from 2.13 mA.

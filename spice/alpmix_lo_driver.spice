@@ -7,7 +7,7 @@ xhg_p hdr_gate en vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2          ; header off w
 xhg_n hdr_gate en vss vss sg13_hv_nmos w=76u l=0.45u ng=19        ; pulls the header gate down within 1 ns at ss, -40 C
 
 * switch the core rail
-xhdr vddsw hdr_gate vdd vdd sg13_hv_pmos w=6000u l=0.45u ng=600   ; about 4.3 ohm at ss, 1.08 V, -40 C, 8 mV at the 1.84 mA of the LO path
+xhdr vddsw hdr_gate vdd vdd sg13_hv_pmos w=6000u l=0.45u ng=600   ; about 4.3 ohm at ss, 1.08 V, -40 C, 9 mV at the 2.1 mA of the LO path
 
 * clamp the rail in sleep
 * A sleeping rail held only by leakage floats near 0.07 V and its latches have no
@@ -30,10 +30,10 @@ xdec6 vddsw vss cap_cmim w=70u l=70u                               ; as xdec1
 * between the start of a phase and the end of the one before. It is sized for a gap near zero
 * at half swing, which puts the gap at the switch threshold near -1 ps at the fast corner
 * (threshold at 0.47 of the swing) and near 31 ps at the slow one (0.70).
-* The switch gates' ramp sets the rest of that gap, so the output stage is sized for 58 ps at
-* the slow corner (ss, 1.08 V, -40 C). There its own drive sets the ramp: a sharper edge from the
-* stage before bought little, and its own drain and gate overlap add about 0.2 pF to the 0.33 pF
-* of the array.
+* The switch gates' ramp sets the rest of that gap, so the output stage is sized for at most 58 ps
+* at every corner of the range, which leaves 2 ps for the array's gate wiring. The slowest corner
+* is ss at 1.08 V and 105 C, not the cold one. There the stage's own drain load sets much of the
+* ramp: 20% more width bought only 7%, and a 30% larger c stage bought 1 ps for 0.1 mA.
 
 * phase 0, di rising to dqb falling
 xa0_pt a0 di vddsw vddsw sg13_lv_pmos w=3.3u l=0.13u ng=1          ; sets the rising nand edge, and with it the gap
@@ -42,12 +42,12 @@ xa0_pe a0 drv_en vddsw vddsw sg13_lv_pmos w=0.3u l=0.13u ng=1      ; holds the p
 xa0_nt a0 di a0_m1 vss sg13_lv_nmos w=3u l=0.13u ng=1              ; stack of three, one third of a 9 um pull-down
 xa0_nb a0_m1 dqb a0_m2 vss sg13_lv_nmos w=3u l=0.13u ng=1          ; same as xa0_nt
 xa0_ne a0_m2 drv_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; static enable, wider so that its drop is small
-xb0_p b0 a0 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; fan-out about 4 into the c stage
+xb0_p b0 a0 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; fan-out about 5 into the c stage
 xb0_n b0 a0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2                    ; half the pmos
-xc0_p c0 b0 vddsw vddsw sg13_lv_pmos w=42u l=0.13u ng=19              ; fan-out about 2 into the output stage, so that its edge is not the ramp
-xc0_n c0 b0 vss vss sg13_lv_nmos w=18u l=0.13u ng=8                   ; pulls the output stage's 130 um of gate down as fast as xc0_p pulls it up
-xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=92u l=0.13u ng=46             ; 0.33 pF of switch gates and wire, 45 ps ramp at typical, 58 ps at slow
-xd0_n ph0 c0 vss vss sg13_lv_nmos w=38u l=0.13u ng=19                 ; falls as fast as xd0_p rises at the slow corner
+xc0_p c0 b0 vddsw vddsw sg13_lv_pmos w=55u l=0.13u ng=25             ; fan-out about 3 into the output stage, so that its edge is not the ramp
+xc0_n c0 b0 vss vss sg13_lv_nmos w=24u l=0.13u ng=11                 ; pulls the output stage's 170 um of gate down as fast as xc0_p pulls it up
+xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; 0.33 pF of switch gates and wire, 40 ps ramp at typical, 58 ps at ss 1.08 V 105 C
+xd0_n ph0 c0 vss vss sg13_lv_nmos w=50u l=0.13u ng=25                ; falls as fast as xd0_p rises at the slow corners
 
 * phase 1, dq rising to di falling
 xa1_pt a1 dq vddsw vddsw sg13_lv_pmos w=3.3u l=0.13u ng=1          ; as phase 0
@@ -58,10 +58,10 @@ xa1_nb a1_m1 di a1_m2 vss sg13_lv_nmos w=3u l=0.13u ng=1           ; as phase 0
 xa1_ne a1_m2 drv_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; as phase 0
 xb1_p b1 a1 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; as phase 0
 xb1_n b1 a1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2                    ; as phase 0
-xc1_p c1 b1 vddsw vddsw sg13_lv_pmos w=42u l=0.13u ng=19              ; as phase 0
-xc1_n c1 b1 vss vss sg13_lv_nmos w=18u l=0.13u ng=8                   ; as phase 0
-xd1_p ph1 c1 vddsw vddsw sg13_lv_pmos w=92u l=0.13u ng=46             ; as phase 0
-xd1_n ph1 c1 vss vss sg13_lv_nmos w=38u l=0.13u ng=19                 ; as phase 0
+xc1_p c1 b1 vddsw vddsw sg13_lv_pmos w=55u l=0.13u ng=25             ; as phase 0
+xc1_n c1 b1 vss vss sg13_lv_nmos w=24u l=0.13u ng=11                 ; as phase 0
+xd1_p ph1 c1 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; as phase 0
+xd1_n ph1 c1 vss vss sg13_lv_nmos w=50u l=0.13u ng=25                ; as phase 0
 
 * phase 2, dib rising to dq falling
 xa2_pt a2 dib vddsw vddsw sg13_lv_pmos w=3.3u l=0.13u ng=1         ; as phase 0
@@ -72,10 +72,10 @@ xa2_nb a2_m1 dq a2_m2 vss sg13_lv_nmos w=3u l=0.13u ng=1           ; as phase 0
 xa2_ne a2_m2 drv_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; as phase 0
 xb2_p b2 a2 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; as phase 0
 xb2_n b2 a2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2                    ; as phase 0
-xc2_p c2 b2 vddsw vddsw sg13_lv_pmos w=42u l=0.13u ng=19              ; as phase 0
-xc2_n c2 b2 vss vss sg13_lv_nmos w=18u l=0.13u ng=8                   ; as phase 0
-xd2_p ph2 c2 vddsw vddsw sg13_lv_pmos w=92u l=0.13u ng=46             ; as phase 0
-xd2_n ph2 c2 vss vss sg13_lv_nmos w=38u l=0.13u ng=19                 ; as phase 0
+xc2_p c2 b2 vddsw vddsw sg13_lv_pmos w=55u l=0.13u ng=25             ; as phase 0
+xc2_n c2 b2 vss vss sg13_lv_nmos w=24u l=0.13u ng=11                 ; as phase 0
+xd2_p ph2 c2 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; as phase 0
+xd2_n ph2 c2 vss vss sg13_lv_nmos w=50u l=0.13u ng=25                ; as phase 0
 
 * phase 3, dqb rising to dib falling
 xa3_pt a3 dqb vddsw vddsw sg13_lv_pmos w=3.3u l=0.13u ng=1         ; as phase 0
@@ -86,10 +86,10 @@ xa3_nb a3_m1 dib a3_m2 vss sg13_lv_nmos w=3u l=0.13u ng=1          ; as phase 0
 xa3_ne a3_m2 drv_en vss vss sg13_lv_nmos w=4u l=0.13u ng=2         ; as phase 0
 xb3_p b3 a3 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; as phase 0
 xb3_n b3 a3 vss vss sg13_lv_nmos w=5u l=0.13u ng=2                    ; as phase 0
-xc3_p c3 b3 vddsw vddsw sg13_lv_pmos w=42u l=0.13u ng=19              ; as phase 0
-xc3_n c3 b3 vss vss sg13_lv_nmos w=18u l=0.13u ng=8                   ; as phase 0
-xd3_p ph3 c3 vddsw vddsw sg13_lv_pmos w=92u l=0.13u ng=46             ; as phase 0
-xd3_n ph3 c3 vss vss sg13_lv_nmos w=38u l=0.13u ng=19                 ; as phase 0
+xc3_p c3 b3 vddsw vddsw sg13_lv_pmos w=55u l=0.13u ng=25             ; as phase 0
+xc3_n c3 b3 vss vss sg13_lv_nmos w=24u l=0.13u ng=11                 ; as phase 0
+xd3_p ph3 c3 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; as phase 0
+xd3_n ph3 c3 vss vss sg13_lv_nmos w=50u l=0.13u ng=25                ; as phase 0
 
 * estimated wire loads
 cw_hdr_gate hdr_gate vss 24f  ; gate strap along the header
