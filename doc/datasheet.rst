@@ -138,7 +138,48 @@ The model's gain agrees with the transistors within 0.4 dB at every corner. Its 
 Layout
 ------
 
-Only the switch array is drawn. Its four paths are interleaved common-centroid, so that a gradient moves every path alike. It is clean in the kit's DRC, matches its schematic in LVS, and every bench simulates its capacitance extraction.
+Only the switch array is drawn. Its four paths are interleaved common-centroid, so that a gradient moves every path alike. It is clean in the kit's DRC, matches its schematic in LVS, and every receiver bench simulates its capacitance extraction.
+
+The main switches sit in four rows of 16 um fingers. Each row holds two paths (ip and in in the outer rows, qn and qp in the inner ones), one finger of each in every island, with the islands mirrored along the row. Every rf and baseband strip carries Metal1 to Metal4 with two via columns along its length. Each baseband net leaves its strips at one end on Metal3 and Metal4, into a spine over the end region of the row, and the spines run east to four nested columns stacked up to the top metals. rf_node rises from its strips to Metal5 and to plates of both top metals over the main rows. Every gate finger is contacted at both ends, six contacts an end, and the phase lines run along the ends of the rows to four phase columns on the west side. The DAC branches lie in four bands above the main rows, each band with all four paths in the original pattern, and only the bit 4 branches, which conduct at code 16, have wide lines.
+
+==========================  =========================================  ======================================================
+Array pin                   Layer                                      Place
+==========================  =========================================  ======================================================
+bb_ip, bb_qn                TopMetal2                                  east side, level with the middle of the main rows
+bb_in, bb_qp                TopMetal1                                  east side, level with the middle of the main rows
+ph0 to ph3                  Metal4                                     west side, level with the middle of the main rows
+rf_node                     TopMetal2                                  west edge of the rf plate, level with the main rows' middle
+code pins                   Metal2                                     west edge, beside their branch band
+vss                         Metal1                                     tie at the lower west corner
+==========================  =========================================  ======================================================
+
+The array's own configuration (signoff/alpmix_switch_array.toml) extracts it with wire resistance and drives one path at a time at code 16. The wiring of a path is its on-resistance as extracted less its on-resistance with every wiring resistor shorted. The farthest gate of a phase is the main-switch gate with the largest wiring resistance from the phase pin, and its delay is the half-swing delay of a 0.1 ps step at the pin.
+
+========  ==================================  ==================================
+Path      Wiring, typical / slow / fast       Rsw at code 16, typical / slow / fast
+========  ==================================  ==================================
+ip        0.401 / 0.404 / 0.399 ohm           7.36 / 11.30 / 6.57 ohm
+qn        0.379 / 0.382 / 0.378 ohm           7.34 / 11.28 / 6.55 ohm
+in        0.416 / 0.419 / 0.415 ohm           7.38 / 11.31 / 6.59 ohm
+qp        0.351 / 0.353 / 0.350 ohm           7.31 / 11.25 / 6.52 ohm
+========  ==================================  ==================================
+
+========  ==================================  ==================================
+Phase     Wiring to the farthest main gate    Delay, typical / slow / fast
+========  ==================================  ==================================
+ph0       3.70 ohm                            0.062 / 0.061 / 0.062 ps
+ph1       3.53 ohm                            0.042 / 0.042 / 0.042 ps
+ph2       3.39 ohm                            0.103 / 0.102 / 0.104 ps
+ph3       3.22 ohm                            0.116 / 0.116 / 0.117 ps
+========  ==================================  ==================================
+
+The figures come from ``signoff run signoff/alpmix_switch_array.toml``, whose limits are 0.5 ohm of wiring a path, 20 ohm of Rsw, 5 ohm to the farthest gate and 2 ps of delay. The array is 74.2 um by 206.6 um and extracts to 104 devices. On this array the receiver's tone bench at typical reads a gain of 31.66 dB and S11 of −12.46 dB on the C-only extraction that the receiver benches simulate, and 31.60 dB and −12.49 dB with the array extracted RC.
+
+The strapping costs capacitance. The RC extraction puts 381 fF of wiring on rf_node, 109 to 122 fF on each phase and 201 to 274 fF on each baseband net, against 128 fF, 71 to 72 fF and 91 to 107 fF in the first drawing. The phase load lengthens the LO ramp at the slow corner from 58.1 to 63.1 ps (doc/attempts/array_phase_load.rst).
+
+Magic gives this kit's gate poly no resistance, so the delay leaves out the fingers themselves. With the salicided gate poly taken at the 7 ohm per square of the rsil resistor, a 16 um finger has 0.86 kohm end to end. With 31 fF of gate at 1.2 V (typical), a finger contacted at both ends adds an Elmore delay of about 3.3 ps at its middle, the same in every path, against about 13 ps at the far end of a finger contacted at one end. The eight fingers of 16 um a path are kept, because more and narrower fingers would take the array past its 120 devices. The branch fingers are contacted at one end only.
+
+The plot shows the array turned on its side, without its cuts and with the top metals hollow: the main rows at the left, the branch bands at the right, the phase columns along the top and the baseband columns with their spines along the bottom.
 
 .. image:: alpmix_switch_array.png
 

@@ -149,3 +149,18 @@ Unknown commands reported as success
 
 Pause check lost to rounding
    A transient whose end equalled the last pause failed the "pause reached" check by rounding (ended at 145.200 ns, before 145.200 ns). The session now runs one LO period past its last window.
+
+Switch array wiring hidden from its capacitance extraction
+   The first drawing ran every signal on one 0.3 um Metal3 trunk with its pin at the top and reached each band through a single via2. An RC extraction read about 55 ohm from rf_node to each baseband pin and 57 to 69 ohm from each phase pin to the main gates, which the C-only extraction of the receiver benches cannot see: the tone bench at typical read 25.88 dB and S11 of -7.73 dB on the RC extraction. The array is now redrawn with every strip stacked to Metal4, the baseband nets led out sideways into spines and side columns, and rf_node taken up to plates on the top metals. Its own configuration extracts RC and holds the wiring to 0.5 ohm and the gate wiring to 5 ohm.
+
+Redrawn array over its wiring budget
+   The first redraw put the branch bands between the main rows and gave each rf strip one via column from Metal1 to Metal5. The array bench read 0.70 to 0.95 ohm of wiring a path at typical: each rf strip alone carried 1.69 ohm in the extraction, and the side columns ran the whole height of the array. Two via columns on every strip, with the rf metal spread over the gates, and the main rows moved together below the branch bands were the fix, together with the next note.
+
+TopVia1 arrays read as one contact
+   With the main rows together, the resistor network of the extraction, fed with equal currents into the main fingers, still put 0.71 and 0.86 ohm of wiring on the paths of bb_qn and bb_qp. Magic's input rules close gaps of up to 0.42 um between TopVia1 cuts, so each TopVia1 array became one contact with one node at its centre, and the current of a column reached its top metals only there. Rows of TopVia1 cuts now stand 0.48 um apart, and rows of the lower vias 0.29 um apart, which also meets the spacing rule for arrays of more than three rows, and the array bench read 0.38 to 0.44 ohm at typical.
+
+Side capacitance of the stacked strips
+   Metal1 to Metal4 stacks on neighbouring rf and baseband strips 0.24 um apart, with a Metal5 plate over the whole core, put 655 fF on rf_node and up to 226 fF on a phase, against 128 fF and 72 fF in the first drawing. The baseband metal now keeps 0.49 um from the rf metal, Metal5 covers only the rf strips, lines and one bus, and the top-metal plates cover the main rows and a 3 um bus, which leaves 381 fF on rf_node. The phase wiring is recorded in doc/attempts/array_phase_load.rst.
+
+Array bench past its time limit
+   The first delay deck stepped all four phases on copies of the whole RC netlist at 2 fs and had not finished after signoff's 10 minutes. Each copy now keeps only its own phase's wiring and shorts the rest, and the step runs for 8 ps at 5 fs, which takes a few seconds.

@@ -70,7 +70,7 @@ Each transient bench runs ngspice on one thread with the KLU solver. The CPU tim
 | flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 127 s |
 | tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 3 to 6 s |
 | lopath | LO divider, drivers and switch array (in sweeps/alpmix_crossed.toml, run by make crossed) | gap, ramp, widths, duties, header droop, LO path current | about 60 s |
-| array | Switch array alone (signoff/alpmix_switch_array.toml) | worst Rsw of the four paths | under 1 s |
+| array | Switch array alone on its RC extraction, one path at a time at code 16, then as extracted and with its wiring shorted, and a 0.1 ps step on each phase pin (signoff/alpmix_switch_array.toml) | each path's Rsw and wiring, each phase's wiring to its farthest main gate and its delay, the worst of each | about 20 s a corner after a 20 s RC extraction (measured outside CI on this drawing) |
 
 The tone, wake and pdn benches wake the receiver through its sequencer, co-simulated from the RTL. The leak and iip3 benches measure steady-state figures and wake the analog core by sources, without the sequencer: en, bias_en and drv_en rise at 1 ns and the TIA reset is released at 50 ns (benches/awake.inc). ngspice cuts its truncation tolerance from 7 to 1 whenever XSPICE devices are present, which doubles the time points of a whole-receiver run, and overriding it stopped the co-simulation with a time reversal at the fast corner. The leak command therefore stands in for ready with three checks: the switch gates swing, the supply current is at least half the typical current, and every code pin sits at its level.
 
