@@ -43,12 +43,30 @@ def link_cosim(line, folder):
     return line.replace(match.group(0), f'sim_args=["./{name}"]')
 
 
-def check_log(text, deck):
-    """Fail on an ngspice error or on an operating point that fell back to a transient one."""
-    if re.search(r"(?im)^\s*error", text):
-        raise measure.MeasureError(f"ngspice reported an error on {deck}")
-    if re.search(r"(?i)transient op", text):
-        raise measure.MeasureError(f"the operating point of {deck} fell back to a transient one")
+# Lines of an ngspice log that void a run, by what they show
+UNSOUND = (
+    ("an operating point that fell back to a transient one", r"transient op"),
+    ("an operating point that failed", r"operating point (could not be simulated|failed)|solution failed"),
+    ("an aborted analysis", r"simulation\(s\) aborted|simulation aborted|timestep too small|no simulations run"),
+    ("an analysis that stopped early", r"simulation interrupted|pause requested"),
+    ("a failed meas", r"^\s*\.?meas(ure)?\b.*\bfailed|measure\s+'.*'\s+failed"),
+    ("an error", r"^\s*error"),
+)
+
+
+def check_log(text, deck, paused=False):
+    """Fail on a log that shows a run unfit for a figure.
+
+    A paused session (the leak command's) stops its transient on purpose, so there the pause
+    and the interruption that follows it are allowed, and only an interruption due to an error
+    fails.
+    """
+    for what, pattern in UNSOUND:
+        for match in re.finditer(f"(?im)^.*(?:{pattern}).*$", text):
+            line = match.group(0).strip()
+            if paused and what == "an analysis that stopped early" and "error" not in line.lower():
+                continue
+            raise measure.MeasureError(f"{deck} shows {what}: {line}")
 
 
 def simulate(folder, name):

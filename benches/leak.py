@@ -98,7 +98,7 @@ class Ngspice:
         self.log.flush()
         if self.exited is not None:
             raise MeasureError(f"ngspice quit with status {self.exited}")
-        decks.check_log(text, "the leak session")
+        decks.check_log(text, "the leak session", paused=True)
         refused = re.search(r"(?im)^.*(no such command|cannot recover).*$", text)
         if refused:
             raise MeasureError(f"ngspice: {refused.group(0).strip()}")

@@ -103,11 +103,18 @@ if cm_phase > 1e8
   echo "loop: error, common-mode phase not measured"
   quit 1
 end
-let dm_pm = 180+dm_phase
-let cm_pm = 180+cm_phase
+* The phase at 100 kHz shows the sense of each loop, and the post-step takes the margins from it.
+let dm_lf_phase = tdm_phase[0]
+let cm_lf_phase = tcm_phase[0]
+let dm_lf_gain = db(tdm_mag[0])
+let cm_lf_gain = db(tcm_mag[0])
 echo "loop: differential crossing $&dm_unity Hz, common-mode crossing $&cm_unity Hz"
-echo "dm_phase_margin_deg = $&dm_pm"
-echo "cm_phase_margin_deg = $&cm_pm"
+echo "dm_lf_phase_deg = $&dm_lf_phase"
+echo "cm_lf_phase_deg = $&cm_lf_phase"
+echo "dm_lf_gain_db = $&dm_lf_gain"
+echo "cm_lf_gain_db = $&cm_lf_gain"
+echo "dm_unity_phase_deg = $&dm_phase"
+echo "cm_unity_phase_deg = $&cm_phase"
 rusage time
 .endc
 .end
