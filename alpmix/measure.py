@@ -243,6 +243,24 @@ def _rise_time(t, x, level):
     return float(t[index - 1] + fraction * (t[index] - t[index - 1]))
 
 
+def _settled(t, vcm_out, idd, t_start, i_typical, span):
+    """Time from which the output common mode and the supply current stay within 5 mV and 2% of their
+    final values, both averaged over span, after checking that those values are final: the current
+    is at least half of i_typical, and over the last 50 ns they drift by less than 1 mV and 0.5%."""
+    tail = 50e-9
+    vcm_final = mean_over(t, vcm_out, t[-1] - span, t[-1])
+    idd_final = mean_over(t, idd, t[-1] - span, t[-1])
+    if idd_final < i_typical / 2:
+        raise MeasureError(f"final supply current {idd_final:.4g} A is below half of {i_typical:.4g} A")
+    for x, final, limit, name in ((vcm_out, vcm_final, 1e-3, "common mode"),
+                                  (idd, idd_final, 0.005 * idd_final, "supply current")):
+        before = mean_over(t, x, t[-1] - tail - span, t[-1] - tail)
+        if abs(final - before) >= limit:
+            raise MeasureError(f"{name} drifts by {abs(final - before):.4g} in the last 50 ns")
+    return max(settle_time(t, vcm_out, vcm_final, 5e-3, t_start, average=span),
+               settle_time(t, idd, idd_final, 0.02 * idd_final, t_start, average=span))
+
+
 def wake_time(t, vcm_out, idd, ready, gates, t_en, i_typical, period):
     """Wake-up time from t_en, or MeasureError when the receiver did not start."""
     t, vcm_out = _pair(t, vcm_out)
@@ -273,23 +291,32 @@ def wake_time(t, vcm_out, idd, ready, gates, t_en, i_typical, period):
         if swing <= supply / 2:
             raise MeasureError(f"switch gate {number} swings {swing:.3f} V in the last 50 ns")
 
-    # final values and drift
-    vcm_final = mean_over(t, vcm_out, t[-1] - span, t[-1])
-    idd_final = mean_over(t, idd, t[-1] - span, t[-1])
-    if idd_final < i_typical / 2:
-        raise MeasureError(f"final supply current {idd_final:.4g} A is below half of {i_typical:.4g} A")
-    for x, final, limit, name in ((vcm_out, vcm_final, 1e-3, "common mode"),
-                                  (idd, idd_final, 0.005 * idd_final, "supply current")):
-        before = mean_over(t, x, t[-1] - tail - span, t[-1] - tail)
-        if abs(final - before) >= limit:
-            raise MeasureError(f"{name} drifts by {abs(final - before):.4g} in the last 50 ns")
-
     # settle and ready order
-    settled = max(settle_time(t, vcm_out, vcm_final, 5e-3, t_en, average=span),
-                  settle_time(t, idd, idd_final, 0.02 * idd_final, t_en, average=span))
+    settled = _settled(t, vcm_out, idd, t_en, i_typical, span)
     if ready_time < settled:
         raise MeasureError(f"ready rose at {ready_time:.4g} s before the outputs settled at {settled:.4g} s")
     return settled - t_en
+
+
+def settled_before(t, vcm_out, idd, t_start, t0, i_typical, period):
+    """Time at which the outputs settled, by the wake-up rule, or MeasureError when that is after t0.
+
+    A bench woken by sources has no ready to wait for, so the window that starts at t0 must follow
+    the settle time of the wake-up row: the output common mode within 5 mV and the supply current
+    within 2% of their values at the end of the run, averaged over 8 LO periods, with those values
+    shown to be final.
+    """
+    t, vcm_out = _pair(t, vcm_out)
+    _, idd = _pair(t, idd)
+    span = 8 * period
+    if not (period > 0 and i_typical > 0):
+        raise MeasureError("period and typical current must be positive")
+    if t_start < t[0] or t0 <= t_start + span or t0 >= t[-1] - 50e-9 - span:
+        raise MeasureError("the run leaves no room to show settling before the window")
+    settled = _settled(t, vcm_out, idd, t_start, i_typical, span)
+    if settled > t0:
+        raise MeasureError(f"the outputs settle at {settled * 1e9:.1f} ns, after the window starts at {t0 * 1e9:.1f} ns")
+    return settled
 
 
 def window_start(t_end, f_if, periods=1):

@@ -1,11 +1,8 @@
 Alpmix tone bench
 .include $ROOT/spice/alpmix.spice
-.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/awake.inc
 * KLU solves the whole receiver about a tenth faster than the default solver
 .option num_threads=1 klu
-
-* Enable at 5 ns from an en-low operating point
-ven en 0 pwl(0 0 5n 0 5.05n {vdd})
 
 * Upper-sideband tone, 4 MHz above the carrier
 .param f_rf=437.92e6 rf_emf=4m
@@ -19,9 +16,12 @@ vrep_source rep_source 0 {vdd/4}
 irep rep_supply threshold {100n*16/0.13}
 xrep threshold threshold rep_source 0 sg13_lv_nmos w=16u l=0.13u ng=1
 
+* The core is woken by sources (benches/awake.inc), without the co-simulated sequencer, whose
+* XSPICE devices would double the time points. The post-step shows that the outputs settled
+* before the last IF period, which it measures.
 .control
-save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup)
-+ v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3) v(vdd) v(threshold)
+save v(rf) v(rf_src) v(out_ip) v(out_in) v(out_qp) v(out_qn) i(vsup)
++ v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(vdd) v(threshold)
 tran 50p 460n
 rusage time
 let rf = v(rf)
@@ -30,17 +30,16 @@ let out_ip = v(out_ip)
 let out_in = v(out_in)
 let out_qp = v(out_qp)
 let out_qn = v(out_qn)
-let ready = v(ready)
 let idd = -i(vsup)
-let ph0 = v(xdut.xanalog.ph0)
-let ph1 = v(xdut.xanalog.ph1)
-let ph2 = v(xdut.xanalog.ph2)
-let ph3 = v(xdut.xanalog.ph3)
+let ph0 = v(xdut.ph0)
+let ph1 = v(xdut.ph1)
+let ph2 = v(xdut.ph2)
+let ph3 = v(xdut.ph3)
 let supply = v(vdd)
 let threshold = v(threshold)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat rf rf_src out_ip out_in out_qp out_qn ready idd ph0 ph1 ph2 ph3 supply threshold
+wrdata tone.dat rf rf_src out_ip out_in out_qp out_qn idd ph0 ph1 ph2 ph3 supply threshold
 .endc
 .end

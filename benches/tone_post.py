@@ -13,6 +13,10 @@ F_IF = F_RF - F_LO
 T_END = 460e-9
 R_SOURCE = 50.0
 
+# The core is woken by sources at 1 ns (benches/awake.inc)
+T_WAKE = 1e-9
+I_TYPICAL = 7.8e-3
+
 
 def port(data, t0):
     """Port voltage and current phasors at the RF frequency over whole RF periods before T_END."""
@@ -30,15 +34,13 @@ def tone_figures(data):
     vdd = float(data["supply"][-1])
     figures = {}
 
-    # Place the window on the last IF period
+    # Place the window on the last IF period, after the outputs have settled
     t0 = measure.window_start(T_END, F_IF)
-    ready_at = edges.crossings(t, data["ready"], vdd / 2, True)
-    if ready_at.size == 0:
-        raise measure.MeasureError("ready never rose")
-    if ready_at[0] >= t0:
-        raise measure.MeasureError("ready rose inside the measurement window")
-    figures["ready_ns"] = ready_at[0] * 1e9
     figures["window_start_ns"] = t0 * 1e9
+    gates.check_swing(data, vdd, t0)
+    out_cm = (data["out_ip"] + data["out_in"] + data["out_qp"] + data["out_qn"]) / 4
+    settled = measure.settled_before(t, out_cm, data["idd"], T_WAKE, t0, I_TYPICAL, 1 / F_LO)
+    figures["settled_ns"] = settled * 1e9
 
     # Time the four gates against the switch threshold
     threshold = measure.mean_over(t, data["threshold"], t0, T_END)

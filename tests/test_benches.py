@@ -40,27 +40,39 @@ def gates(t, start=80e-9, width=0.25, edge=50e-12, gap=10e-12):
 
 # tone bench
 
-def tone_table(z_load=40 + 20j, gain_db=30.0, iq_sign=1, drop=None):
-    """A tone run into a known load, with I and Q of a known gain and sideband."""
+# The bench's source resistance and window, written here rather than read from the code under test
+R_SOURCE = 50.0
+WINDOW_START = 210e-9
+SPAN = 8 * PERIOD
+
+
+def tone_table(z_load=40 + 20j, gain_db=30.0, iq_sign=1, drop=None, wake=180e-9):
+    """A tone run into a known load, with I and Q of a known gain and sideband.
+
+    Until wake the core is still waking: the outputs sit 50 mV low with no tone and the supply draws
+    1 mA. From wake on they carry the tone at 0.3 V and the supply draws 6.5 mA. Averaged over 8 LO
+    periods, the current comes within 2% of its final value 0.976 of that span later.
+    """
     t = np.arange(0, tone_post.T_END + 1e-12, 5e-12)
     emf = 4e-3
-    v_port = emf * z_load / (z_load + tone_post.R_SOURCE)
+    v_port = emf * z_load / (z_load + R_SOURCE)
     phase = 2 * np.pi * tone_post.F_RF * t
-    out = abs(v_port) * 10 ** (gain_db / 20)
+    awake = t >= wake
+    out = np.where(awake, abs(v_port) * 10 ** (gain_db / 20), 0.0)
+    level = np.where(awake, 0.3, 0.25)
     turn = 2 * np.pi * tone_post.F_IF * t
     table = {
         "time": t,
         "rf_src": emf * np.cos(phase),
         "rf": np.real(v_port * np.exp(1j * phase)),
-        "out_ip": 0.3 + out / 2 * np.cos(turn),
-        "out_in": 0.3 - out / 2 * np.cos(turn),
-        "out_qp": 0.3 + iq_sign * out / 2 * np.sin(turn),
-        "out_qn": 0.3 - iq_sign * out / 2 * np.sin(turn),
-        "ready": np.where(t > 190e-9, VDD, 0.0),
-        "idd": np.full_like(t, 5e-3),
+        "out_ip": level + out / 2 * np.cos(turn),
+        "out_in": level - out / 2 * np.cos(turn),
+        "out_qp": level + iq_sign * out / 2 * np.sin(turn),
+        "out_qn": level - iq_sign * out / 2 * np.sin(turn),
+        "idd": np.where(awake, 6.5e-3, 1e-3),
         "supply": np.full_like(t, VDD),
         "threshold": np.full_like(t, 0.75 * VDD),
-        **gates(t),
+        **gates(t, start=20e-9),
     }
     if drop:
         del table[drop]
@@ -76,7 +88,7 @@ def test_tone_figures_of_a_known_load():
     assert figures["s11_db"] == pytest.approx(20 * math.log10(gamma), abs=0.02)
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.01)
     assert figures["irr_db"] > 60
-    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(6.5 * VDD, rel=1e-6)
     for index in range(4):
         assert figures[f"ph{index}_width_ps"] == pytest.approx(PERIOD / 4 * 1e12 - 10, abs=0.5)
 
@@ -85,6 +97,10 @@ def test_tone_figures_of_a_known_load():
     assert figures["gap_min_ps"] == pytest.approx(35, abs=0.5)
     assert figures["ramp_ps"] == pytest.approx(40, abs=0.5)
     assert figures["threshold_v"] == pytest.approx(0.9)
+
+    print("the window starts at 210 ns, after the outputs settled at 198 ns")
+    assert figures["window_start_ns"] == pytest.approx(WINDOW_START * 1e9, abs=1e-6)
+    assert figures["settled_ns"] == pytest.approx((180e-9 + (1 - 0.02 * 6.5 / 5.5) * SPAN) * 1e9, abs=0.05)
 
 
 def test_tone_figures_of_a_capacitive_load_and_low_gain():
@@ -102,17 +118,32 @@ def test_tone_figures_with_i_and_q_swapped():
     assert figures["gain_db"] == pytest.approx(30.0, abs=0.01)
 
 
-@pytest.mark.parametrize("column", ["rf", "rf_src", "out_qn", "ready", "ph2", "idd", "threshold"])
+@pytest.mark.parametrize("column", ["rf", "rf_src", "out_qn", "ph2", "idd", "threshold", "supply"])
 def test_tone_figures_with_a_missing_column(column):
     print(f"tone figures without {column}")
     with pytest.raises(MeasureError):
         tone_post.tone_figures(tone_table(drop=column))
 
 
-def test_tone_figures_with_late_ready():
-    print("tone figures with ready inside the window")
+def test_tone_figures_of_a_core_still_waking():
+    print("a core that settles at 213 ns, inside the window, gives no figure")
+    with pytest.raises(MeasureError, match="settle"):
+        tone_post.tone_figures(tone_table(wake=195e-9))
+
+    print("one that wakes only at 230 ns gives none either")
+    with pytest.raises(MeasureError):
+        tone_post.tone_figures(tone_table(wake=230e-9))
+
+
+def test_tone_figures_of_a_dead_core():
+    print("a core whose current stays at 1 mA, or whose gates stop, gives no figure")
     table = tone_table()
-    table["ready"] = np.where(table["time"] > 400e-9, VDD, 0.0)
+    table["idd"] = np.full_like(table["time"], 1e-3)
+    with pytest.raises(MeasureError):
+        tone_post.tone_figures(table)
+    table = tone_table()
+    for index in range(4):
+        table[f"ph{index}"] = np.where(table["time"] < 200e-9, table[f"ph{index}"], 0.0)
     with pytest.raises(MeasureError):
         tone_post.tone_figures(table)
 

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from alpmix.measure import (MeasureError, dbm, gain_db, irr_db, mean_over, phasor, read_table,
-                            resample, s11_db, settle_time, sidebands, wake_time, window_start,
-                            worst, zin)
+                            resample, s11_db, settle_time, settled_before, sidebands, wake_time,
+                            window_start, worst, zin)
 
 F_IF = 4e6
 F_LO = 433.92e6
@@ -223,6 +223,30 @@ def test_drifting_output_gives_no_wake_figure():
     vcm = vcm + 0.04e6 * np.clip(t - 300e-9, 0, None)
     with pytest.raises(MeasureError):
         wake_time(t, vcm, idd, ready, gates, 5e-9, 6.4e-3, PERIOD)
+
+
+# settling before a window
+
+def test_settled_before_a_window():
+    print("a live receiver settles as the wake rule says, before a window at 210 ns")
+    t, vcm, idd, ready, gates = wake_waves()
+    settled = settled_before(t, vcm, idd, 5e-9, 210e-9, 6.4e-3, PERIOD)
+    assert settled - 5e-9 == pytest.approx(expected_wake(), abs=1e-9)
+
+    print("a window at 100 ns starts before that")
+    with pytest.raises(MeasureError, match="after the window"):
+        settled_before(t, vcm, idd, 5e-9, 100e-9, 6.4e-3, PERIOD)
+
+
+def test_settled_before_needs_final_values():
+    print("a drifting common mode, low current or a window near the end give no settle time")
+    t, vcm, idd, ready, gates = wake_waves()
+    with pytest.raises(MeasureError, match="drifts"):
+        settled_before(t, vcm + 0.04e6 * np.clip(t - 300e-9, 0, None), idd, 5e-9, 210e-9, 6.4e-3, PERIOD)
+    with pytest.raises(MeasureError, match="half"):
+        settled_before(t, vcm, idd / 4, 5e-9, 210e-9, 6.4e-3, PERIOD)
+    with pytest.raises(MeasureError, match="no room"):
+        settled_before(t, vcm, idd, 5e-9, t[-1] - 20e-9, 6.4e-3, PERIOD)
 
 
 # wrdata files
