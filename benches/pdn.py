@@ -37,6 +37,12 @@ def sleep_current(data, level):
     return currents
 
 
+def off_current(data):
+    """Currents of both sleeping copies by LO pin level, and the worse of their totals, in A."""
+    currents = {level: sleep_current(data, level) for level in ("high", "low")}
+    return currents, measure.worst([copy["total"] for copy in currents.values()], "max")
+
+
 def shutdown(data):
     """Figures of the waking copy: active current before sleep, then every block off after en falls."""
     t = data["time"]
@@ -62,13 +68,10 @@ def main():
     try:
         # Sleep through a transient
         text = simulate(folder, "pdn_sleep")
-        sleeping = measure.read_table(os.path.join(folder, "pdn_sleep.dat"))
-        totals = []
-        for level in ("high", "low"):
-            currents = sleep_current(sleeping, level)
-            for block, current in currents.items():
+        currents, worst = off_current(measure.read_table(os.path.join(folder, "pdn_sleep.dat")))
+        for level, copy in currents.items():
+            for block, current in copy.items():
                 print(f"sleep_lo_{level}_{block}_ua = {current * 1e6:.4f}")
-            totals.append(currents["total"])
 
         # Wake, then sleep again
         wake_text = simulate(folder, "pdn_wake")
@@ -76,7 +79,7 @@ def main():
             print(f"{name} = {value:.4f}")
         seconds = [float(value) for value in
                    re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text + wake_text)]
-        print(f"off_current_ua = {measure.worst(totals, 'max') * 1e6:.4f}")
+        print(f"off_current_ua = {worst * 1e6:.4f}")
         print(f"ngspice_s = {sum(seconds):.1f}")
     except measure.MeasureError as error:
         print(f"no figure: {error}")

@@ -178,6 +178,21 @@ def test_sleep_current_still_drifting_or_missing():
         pdn.sleep_current(sleep_table(drop="low_seq"), "low")
 
 
+@pytest.mark.parametrize("high, low", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_off_current_is_the_worse_copy_in_either_order(high, low):
+    print(f"copies with the LO pin high and low drawing {high * 1e6:.0f} and {low * 1e6:.0f} uA in their TIAs")
+    currents, worst = pdn.off_current(sleep_table(high_tia=high, low_tia=low))
+    assert worst == pytest.approx(3.5e-6, rel=1e-9)
+    assert currents["high"]["total"] == pytest.approx(high + 0.5e-6, rel=1e-9)
+    assert currents["low"]["total"] == pytest.approx(low + 0.5e-6, rel=1e-9)
+
+
+def test_off_current_of_a_garbled_copy():
+    print("a copy without its sequencer current gives no off current")
+    with pytest.raises(MeasureError):
+        pdn.off_current(sleep_table(drop="high_seq"))
+
+
 def wake_table(residual=1e-6, ready=True):
     t = np.linspace(0, 240e-9, 4801)
     on = (t > 5e-9) & (t < pdn.T_SLEEP)
