@@ -166,10 +166,6 @@ CODE_MIN = 0
 CODE_MAX = 31
 CODE_MID = 16
 
-# LSB phasor of one unit branch, relative to its own gate's phase. The leak command's first steps
-# measured 44.7 uV at 70.9 deg and 48.3 uV at 76.1 deg on samples 1 and 2 at typical.
-LSB_PHASOR = 47e-6 * cmath.exp(1j * math.radians(73))
-
 # Each code moved costs this fraction of an LSB in the search
 MOVE_COST = 0.05
 
@@ -304,14 +300,30 @@ def search_codes(reference, reference_codes, steps):
     return codes, trimmed_phasor(reference, start, codes, steps)
 
 
-def secant_lsb(first, first_codes, second, second_codes, phases):
-    """LSB phasor from the leakage measured at two code sets.
+def path_steps(leakages, code_sets):
+    """Each path's phasor per LSB at the RF port, from the leakage measured at successive code sets.
 
-        L = (P2 - P1) / sum_k (n2_k - n1_k) u_k
+    Each set moves exactly one path from the set before it, and every path is moved once:
+
+        s_k = (P_j - P_j-1) / (n_j,k - n_j-1,k)
     """
-    first = _phasor(first, "first leakage")
-    second = _phasor(second, "second leakage")
-    moved = np.sum((_codes(second_codes) - _codes(first_codes)) * _four(phases, "phases"))
-    if abs(moved) < 1:
-        raise ValueError("the codes moved by less than one LSB, too little for a secant")
-    return complex((second - first) / moved)
+    if len(leakages) != len(code_sets) or len(leakages) != len(PATHS) + 1:
+        raise ValueError(f"{len(leakages)} leakages at {len(code_sets)} code sets, not {len(PATHS) + 1} of each")
+    leakages = [_phasor(value, "leakage") for value in leakages]
+    code_sets = [_codes(codes) for codes in code_sets]
+    steps = [None] * len(PATHS)
+    for number in range(1, len(code_sets)):
+        moved = np.flatnonzero(code_sets[number] != code_sets[number - 1])
+        if moved.size != 1:
+            raise ValueError(f"code set {number} moves {moved.size} paths, not one")
+        path = int(moved[0])
+        if steps[path] is not None:
+            raise ValueError(f"path {PATHS[path]} is moved twice")
+        change = code_sets[number][path] - code_sets[number - 1][path]
+        steps[path] = (leakages[number] - leakages[number - 1]) / change
+    return np.array(steps, dtype=complex)
+
+
+def path_lsb(steps, phases):
+    """Each path's LSB phasor, its step turned back by its own gate's phase."""
+    return _four(steps, "steps") / _four(phases, "phases")

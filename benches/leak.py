@@ -25,11 +25,16 @@ BITS = 5
 I_TYPICAL = 7.8e-3
 
 # Session timeline, in LO periods
-# The TIA reset is released at 50 ns, and the untrimmed leakage then falls by about 5% in 50 ns,
-# slowly enough that a window ending at 97 ns serves the search. After a code change the leakage
-# moves for about 10 ns and then creeps, by about 7 uV between 28 and 44 ns. The windows are short
-# because, at the tolerance of the deck, the leakage moves smoothly from one period to the next.
+# The TIA reset is released at 50 ns, and the untrimmed leakage then drifts, by up to a quarter in
+# the next 60 ns on the samples run so far, so the mid-scale window ends at 97 ns. Each path's step
+# is then measured by moving its code from 16 to 24, one path at a time. After a code change the
+# leakage moves for about 10 ns and then creeps, by about 7 uV between 28 and 44 ns; the step
+# windows catch most of the move, and the refinement scales the steps if they fall short. The
+# confirming windows settle longer, because the trimmed leakage is tens of microvolts.
 UNTRIMMED_PERIODS = 42
+STEP_CODE = 24
+STEP_SETTLE_PERIODS = 4
+STEP_WINDOW_PERIODS = 2
 SETTLE_PERIODS = 12
 WINDOW_PERIODS = 4
 REFINE_DBM = -66.0
@@ -189,50 +194,52 @@ def window(data, t0, t1, codes):
             pin = data[f"code_{path}{bit}"][inside]
             if np.max(np.abs(pin - level)) > 1e-3:
                 raise MeasureError(f"code_{path}{bit} is not at {level:.2f} V for code {code}")
-    return {"leak": measure.phasor(t, data["rf"], F_LO, t0, t1),
+    return {"leak": measure.phasor(t, data["rf"], F_LO, t0, t1), "codes": tuple(codes),
             "gates": [measure.phasor(t, data[f"ph{index}"], F_LO, t0, t1) for index in range(4)],
             "offsets": [measure.mean_over(t, data[f"bb_{path}"], t0, t1) for path in model.PATHS],
             "current": current, "vdd": vdd, "start": t0, "end": t1}
 
 
-def trim(untrimmed, confirm, lsb=model.LSB_PHASOR, refine_dbm=REFINE_DBM):
-    """Search the codes, confirm them and refine once where the confirmed leakage is above refine_dbm.
+def trim(reference, reference_codes, steps, confirm, refine_dbm=REFINE_DBM):
+    """Search the codes from a measured window, confirm them and refine once above refine_dbm.
 
-    untrimmed is the window at mid-scale, and confirm(codes) sets the codes, lets the core settle
-    and returns the next window. The refinement corrects the LSB phasor by the secant through the
-    two measured points. Returns each step's codes, LSB phasor, predicted leakage and window.
+    steps holds each path's phasor per LSB, measured in the same session, and confirm(codes) sets
+    the codes, lets the core settle and returns the next window. The refinement scales every step
+    by the ratio of the measured to the predicted change, a secant through the two windows, and
+    searches again from the confirmed window. Returns each step's codes, the scale of its steps,
+    its predicted leakage and its window.
     """
-    phases = model.gate_phases(untrimmed["gates"])
-    start = (model.CODE_MID,) * len(model.PATHS)
-    codes, predicted = model.search_codes(untrimmed["leak"], start, model.code_steps(lsb, phases))
-    steps = [{"codes": codes, "lsb": lsb, "predicted": predicted, "window": confirm(codes)}]
-    first = steps[0]["window"]["leak"]
+    codes, predicted = model.search_codes(reference["leak"], reference_codes, steps)
+    trims = [{"codes": codes, "scale": 1.0, "predicted": predicted, "window": confirm(codes)}]
+    first = trims[0]["window"]["leak"]
     if measure.dbm(abs(first)) <= refine_dbm:
-        return steps
+        return trims
 
-    # Correct the LSB phasor through the two points
-    try:
-        lsb = model.secant_lsb(untrimmed["leak"], start, first, codes, phases)
-    except ValueError as error:
-        print(f"no refinement: {error}")
-        return steps
-    refined, predicted = model.search_codes(first, codes, model.code_steps(lsb, phases))
+    # Scale the steps through the two windows
+    expected = predicted - reference["leak"]
+    if abs(expected) == 0:
+        print("no refinement: the search kept the codes")
+        return trims
+    scale = (first - reference["leak"]) / expected
+    refined, predicted = model.search_codes(first, codes, scale * np.asarray(steps))
     if refined == codes:
         print("the refined search keeps the codes, so the first window stands")
-        steps.append({**steps[0], "lsb": lsb, "predicted": predicted})
+        trims.append({**trims[0], "scale": scale, "predicted": predicted})
     else:
-        steps.append({"codes": refined, "lsb": lsb, "predicted": predicted, "window": confirm(refined)})
-    return steps
+        trims.append({"codes": refined, "scale": scale, "predicted": predicted, "window": confirm(refined)})
+    return trims
 
 
 def timeline():
-    """Windows of the session, as (start, end), at mid-scale and after each of two code changes,
-    and the end of its transient, a period after the last window so that the last pause is reached."""
+    """Windows of the session, as (start, end): at mid-scale, after each path's step, and after each
+    of two trims, and the end of its transient, a period after the last window so that the last
+    pause is reached."""
     end = UNTRIMMED_PERIODS * PERIOD
     windows = [(end - WINDOW_PERIODS * PERIOD, end)]
-    for _ in range(2):
-        start = windows[-1][1] + SETTLE_PERIODS * PERIOD
-        windows.append((start, start + WINDOW_PERIODS * PERIOD))
+    for settle, length in [(STEP_SETTLE_PERIODS, STEP_WINDOW_PERIODS)] * len(model.PATHS) + \
+            [(SETTLE_PERIODS, WINDOW_PERIODS)] * 2:
+        start = windows[-1][1] + settle * PERIOD
+        windows.append((start, start + length * PERIOD))
     return windows, windows[-1][1] + PERIOD
 
 
@@ -265,14 +272,29 @@ class Bench:
         self.session.run_to(t1)
         return window(self.session.table(SAVED), t0, t1, self.codes)
 
+    def characterize(self):
+        """Windows after moving each path in turn from mid-scale to STEP_CODE, in the order I+, I-, Q-, Q+.
+
+        The I+ and I- steps nearly oppose each other, as do the Q ones, so the leakage comes back
+        near its mid-scale value at the end.
+        """
+        windows = []
+        for path in ("ip", "in", "qn", "qp"):
+            index = model.PATHS.index(path)
+            codes = list(self.codes)
+            codes[index] = STEP_CODE
+            windows.append(self.confirm(tuple(codes)))
+        return windows
+
 
 def dbm(phasor):
     """Power of a leakage phasor in dBm, floored at -200 dBm for a prediction that cancels exactly."""
     return measure.dbm(max(abs(phasor), 1e-13))
 
 
-def report(untrimmed, steps):
-    """Print the untrimmed window, the model's estimate of it, each trim step and the last codes."""
+def report(untrimmed, characterized, steps, trims):
+    """Print the untrimmed window, the model's estimate of it, each path's measured LSB, each trim
+    step and the last codes."""
     phases = model.gate_phases(untrimmed["gates"])
     mean = np.mean(untrimmed["offsets"])
     for path, offset in zip(model.PATHS, untrimmed["offsets"]):
@@ -284,29 +306,36 @@ def report(untrimmed, steps):
     print(f"untrimmed_uv = {abs(untrimmed['leak']) * 1e6:.2f}")
     print(f"untrimmed_dbm = {dbm(untrimmed['leak']):.3f}")
 
-    # Each step, and the LSB phasor that its window measures
-    start = (model.CODE_MID,) * len(model.PATHS)
-    for number, step in enumerate(steps, start=1):
-        print(f"step {number}: codes {step['codes']} from an LSB of {abs(step['lsb']) * 1e6:.1f} uV at "
-              f"{math.degrees(cmath.phase(step['lsb'])):.1f} deg, window {step['window']['start'] * 1e9:.2f} "
+    # Each path's LSB, turned back by its own gate's phase
+    for window in characterized:
+        print(f"codes {window['codes']}: {abs(window['leak']) * 1e6:.2f} uV, window {window['start'] * 1e9:.2f} "
+              f"to {window['end'] * 1e9:.2f} ns")
+    for path, lsb in zip(model.PATHS, model.path_lsb(steps, phases)):
+        print(f"lsb_{path}_uv = {abs(lsb) * 1e6:.2f}")
+        print(f"lsb_{path}_deg = {math.degrees(cmath.phase(lsb)):.1f}")
+
+    # Each trim step
+    for number, step in enumerate(trims, start=1):
+        scale = complex(step["scale"])
+        print(f"step {number}: codes {step['codes']} from steps scaled by {abs(scale):.3f} at "
+              f"{math.degrees(cmath.phase(scale)):.1f} deg, window {step['window']['start'] * 1e9:.2f} "
               f"to {step['window']['end'] * 1e9:.2f} ns")
         print(f"step{number}_predicted_dbm = {dbm(step['predicted']):.3f}")
         print(f"step{number}_dbm = {dbm(step['window']['leak']):.3f}")
-    try:
-        measured = model.secant_lsb(untrimmed["leak"], start, steps[0]["window"]["leak"], steps[0]["codes"], phases)
-        print(f"measured_lsb_uv = {abs(measured) * 1e6:.2f}")
-        print(f"measured_lsb_deg = {math.degrees(cmath.phase(measured)):.1f}")
-    except ValueError as error:
-        print(f"no LSB measured: {error}")
 
     # Last codes and figures
-    last = steps[-1]
+    last = trims[-1]
     for path, code in zip(model.PATHS, last["codes"]):
         print(f"code_{path} = {code}")
-    print(f"trim_steps = {len(steps)}")
+    print(f"trim_steps = {len(trims)}")
     print(f"predicted_dbm = {dbm(last['predicted']):.3f}")
     print(f"leak_uv = {abs(last['window']['leak']) * 1e6:.2f}")
     print(f"leak_dbm = {dbm(last['window']['leak']):.3f}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -315,10 +344,18 @@ def main():
     try:
         bench = Bench(folder)
         untrimmed = bench.untrimmed()
-        steps = trim(untrimmed, bench.confirm)
-        report(untrimmed, steps)
-        usage = resource.getrusage(resource.RUSAGE_SELF)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+        # Measure each path's step in the same session
+        before = cpu_seconds()
+        characterized = bench.characterize()
+        print(f"step_windows_cpu_s = {cpu_seconds() - before:.1f}")
+        windows = [untrimmed, *characterized]
+        steps = model.path_steps([window["leak"] for window in windows], [window["codes"] for window in windows])
+
+        # Trim from the last window, which is the most recent
+        trims = trim(characterized[-1], characterized[-1]["codes"], steps, bench.confirm)
+        report(untrimmed, characterized, steps, trims)
+        print(f"cpu_s = {cpu_seconds():.1f}")
     except ValueError as error:
         print(f"no figure: {error}")
         sys.exit(1)

@@ -90,11 +90,14 @@ LO leakage trim
 Without trim, the four paths' LO fundamentals cancel at the RF port only as far as the switches, the phase edges and the TIA input offsets match. The dominant term is the TIA input offset, which the switches chop to the LO frequency. Trim each part once, with the receiver awake and the antenna port terminated:
 
 1. Set every code to 16 and measure the complex LO leakage at the RF port.
-2. Predict the codes that cancel it with the model's LSB phasors, and clamp each code to 0 to 31.
-3. Set the codes and measure again.
-4. If the residual is above −66 dBm, correct the LSB phasor from the two measurements and step once more.
+2. Move the I+, I−, Q− and Q+ codes to 24, one at a time, and measure the leakage after each move. Each change, divided by 8, is that path's step per LSB.
+3. From the last measurement, search the codes from 0 to 31 that cancel the leakage with the four measured steps.
+4. Set the codes and measure again.
+5. If the residual is above −66 dBm, scale the four steps by the ratio of the measured change to the predicted one, and search and step once more.
 
-The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. In the CI run of commit da5643c every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
+The steps differ from part to part and from path to path, so they are measured on the part itself rather than taken from the model. The I+ and I− steps nearly oppose each other, as do the Q ones, so after step 2 the leakage is back near its mid-scale value.
+
+The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. The table below comes from the CI run of commit da5643c, whose bench still searched with one LSB phasor for every path (47 uV at 73 degrees, measured on an earlier netlist) instead of step 2. Every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
 
 ======  ==============  ================  ===============  ===========================
 Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / qp

@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -91,76 +92,194 @@ def test_window_needs_whole_periods():
 
 
 def test_timeline():
-    print("windows of whole periods after the TIA reset, apart by the settle, inside the transient")
+    print("windows of whole periods after the TIA reset, apart by their settle, inside the transient")
     windows, t_stop = leak.timeline()
-    assert len(windows) == 3
+    assert len(windows) == 7
     assert windows[0][0] > 50e-9
-    for start, end in windows:
-        assert (end - start) / leak.PERIOD == pytest.approx(leak.WINDOW_PERIODS, abs=1e-6)
+    lengths = [leak.WINDOW_PERIODS] + [leak.STEP_WINDOW_PERIODS] * 4 + [leak.WINDOW_PERIODS] * 2
+    settles = [leak.STEP_SETTLE_PERIODS] * 4 + [leak.SETTLE_PERIODS] * 2
+    for (start, end), length in zip(windows, lengths):
+        assert (end - start) / leak.PERIOD == pytest.approx(length, abs=1e-6)
         assert start / leak.PERIOD == pytest.approx(round(start / leak.PERIOD), abs=1e-6)
-    for before, after in zip(windows, windows[1:]):
-        assert after[0] - before[1] == pytest.approx(leak.SETTLE_PERIODS * leak.PERIOD, rel=1e-9)
+    for before, after, settle in zip(windows, windows[1:], settles):
+        assert after[0] - before[1] == pytest.approx(settle * leak.PERIOD, rel=1e-9)
     assert t_stop >= windows[-1][1] + leak.PERIOD * 0.999
 
 
 # trim steps
 
 PHASES = [cmath.exp(-1j * (math.pi / 2 * index + 0.1)) for index in range(4)]
+STEPPED = (24, 24, 24, 24)
+
+# Per-path steps of a sample, none of them at the 47 uV and 73 degrees that an earlier netlist gave
+LSBS = [36e-6 * cmath.exp(1.05j), 58e-6 * cmath.exp(1.35j), 41e-6 * cmath.exp(1.15j), 55e-6 * cmath.exp(1.42j)]
 
 
-def sample(lsb, untrimmed=500e-6 * cmath.exp(-1.1j)):
-    """An untrimmed window and a confirm function of a linear sample with this LSB phasor."""
-    steps = model.code_steps(lsb, PHASES)
+def sample(lsbs=LSBS, untrimmed=500e-6 * cmath.exp(-1.1j)):
+    """The window after the staircase and a confirm function of a linear sample with these steps."""
+    steps = np.array(lsbs) * np.array(PHASES)
     calls = []
+
+    def leakage(codes):
+        return model.trimmed_phasor(untrimmed, MID, codes, steps)
 
     def confirm(codes):
         calls.append(codes)
-        return {"leak": model.trimmed_phasor(untrimmed, MID, codes, steps)}
+        return {"leak": leakage(codes), "codes": codes}
 
-    return {"leak": untrimmed, "gates": [0.54 * phase for phase in PHASES]}, confirm, calls
-
-
-def test_trim_stops_after_one_step_below_the_refine_level():
-    print("a sample whose LSB the model knows needs one step")
-    untrimmed, confirm, calls = sample(model.LSB_PHASOR)
-    steps = leak.trim(untrimmed, confirm)
-    assert len(steps) == 1 and calls == [steps[0]["codes"]]
-    assert abs(steps[0]["window"]["leak"]) == pytest.approx(abs(steps[0]["predicted"]), rel=1e-9)
-    assert abs(steps[0]["window"]["leak"]) < 0.75 * abs(model.LSB_PHASOR)
+    return {"leak": leakage(STEPPED), "codes": STEPPED}, steps, confirm, calls
 
 
-def test_trim_refines_an_lsb_off_by_a_factor_of_two():
-    print("a sample with twice the model's LSB, turned by 25 degrees, is refined once")
-    true_lsb = 2 * model.LSB_PHASOR * cmath.exp(0.44j)
-    untrimmed, confirm, calls = sample(true_lsb)
-    steps = leak.trim(untrimmed, confirm)
-    assert len(steps) == 2 and len(calls) == 2
-    assert measure.dbm(abs(steps[0]["window"]["leak"])) > leak.REFINE_DBM
-    assert steps[1]["lsb"] == pytest.approx(true_lsb, rel=1e-9)
-    assert abs(steps[1]["window"]["leak"]) == pytest.approx(abs(steps[1]["predicted"]), rel=1e-9)
-    assert abs(steps[1]["window"]["leak"]) < 0.75 * abs(true_lsb)
+def test_trim_on_measured_steps_needs_one_step():
+    print("a search on the sample's own steps needs one step")
+    reference, steps, confirm, calls = sample()
+    trims = leak.trim(reference, STEPPED, steps, confirm)
+    assert len(trims) == 1 and calls == [trims[0]["codes"]]
+    assert abs(trims[0]["window"]["leak"]) == pytest.approx(abs(trims[0]["predicted"]), rel=1e-9)
+    assert abs(trims[0]["window"]["leak"]) < 0.5 * 36e-6
+
+
+def test_trim_refines_steps_off_by_a_factor_of_two():
+    print("steps read at half their size leave a residue above -66 dBm, which one more search mends")
+    reference, steps, confirm, calls = sample()
+    trims = leak.trim(reference, STEPPED, steps / 2, confirm)
+    assert len(trims) == 2 and len(calls) == 2
+    assert measure.dbm(abs(trims[0]["window"]["leak"])) > leak.REFINE_DBM
+    assert trims[1]["scale"] == pytest.approx(2.0, rel=1e-9)
+    assert abs(trims[1]["window"]["leak"]) == pytest.approx(abs(trims[1]["predicted"]), rel=1e-9)
+    assert abs(trims[1]["window"]["leak"]) < 0.5 * 36e-6
 
     print("with the refine level above the first step, it stops after one")
-    untrimmed, confirm, calls = sample(true_lsb)
-    assert len(leak.trim(untrimmed, confirm, refine_dbm=0)) == 1
+    reference, steps, confirm, calls = sample()
+    assert len(leak.trim(reference, STEPPED, steps / 2, confirm, refine_dbm=0)) == 1
 
 
 def test_trim_keeps_the_first_window_when_the_codes_stay():
     print("a refinement that keeps the codes is not confirmed again")
-    untrimmed, confirm, calls = sample(model.LSB_PHASOR)
-    steps = leak.trim(untrimmed, confirm, refine_dbm=-200)
+    reference, steps, confirm, calls = sample()
+    trims = leak.trim(reference, STEPPED, steps, confirm, refine_dbm=-200)
     assert len(calls) == 1
-    assert steps[-1]["window"] is steps[0]["window"]
+    assert trims[-1]["window"] is trims[0]["window"]
 
 
 def test_trim_with_a_garbled_window():
-    print("a NaN leakage or three gates give no figure")
-    untrimmed, confirm, calls = sample(model.LSB_PHASOR)
+    print("a NaN leakage or three steps give no figure")
+    reference, steps, confirm, calls = sample()
     with pytest.raises(ValueError):
-        leak.trim({**untrimmed, "leak": complex("nan")}, confirm)
+        leak.trim({**reference, "leak": complex("nan")}, STEPPED, steps, confirm)
     with pytest.raises(ValueError):
-        leak.trim({**untrimmed, "gates": untrimmed["gates"][:3]}, confirm)
+        leak.trim(reference, STEPPED, steps[:3], confirm)
     assert calls == []
+
+
+# a whole session on a synthetic sample
+
+class SyntheticSession:
+    """Stands in for ngspice: each table holds the leakage of a linear sample at the codes that the
+    pins were last altered to, with quarter-period gates and the core awake."""
+
+    def __init__(self, lsbs, untrimmed):
+        self.lsbs = np.array(lsbs)
+        self.untrimmed = untrimmed
+        self.pins = {f"vbit_{path}{bit}": VDD if bit == 4 else 0.0 for path in model.PATHS for bit in range(leak.BITS)}
+        self.time = 0.0
+        self.commands = []
+
+    def codes(self):
+        return tuple(sum(1 << bit for bit in range(leak.BITS) if self.pins[f"vbit_{path}{bit}"] > VDD / 2)
+                     for path in model.PATHS)
+
+    def vector(self, name):
+        assert name == "v(vdd)"
+        return np.array([VDD, VDD])
+
+    def command(self, text):
+        self.commands.append(text)
+        name, value = re.fullmatch(r"alter (\w+) dc = (\S+)", text).groups()
+        self.pins[name] = float(value)
+
+    def run_to(self, stop, first=None):
+        # ngspice pauses at the first time point past the stop
+        self.stop = stop
+        self.time = stop + 10e-12
+
+    def table(self, names):
+        table = leak_table(codes=self.codes(), t_end=self.time)
+        phases = model.gate_phases([measure.phasor(table["time"], table[f"ph{index}"], leak.F_LO,
+                                                   self.stop - 4 * leak.PERIOD, self.stop) for index in range(4)])
+        leakage = model.trimmed_phasor(self.untrimmed, MID, self.codes(), self.lsbs * phases)
+        table["rf"] = abs(leakage) * np.cos(2 * math.pi * leak.F_LO * table["time"] + cmath.phase(leakage))
+        return table
+
+
+def test_session_of_a_synthetic_sample(capsys):
+    print("a sample with four unequal paths, none at 47 uV and 73 degrees, is measured and trimmed")
+    bench = leak.Bench.__new__(leak.Bench)
+    bench.session = SyntheticSession(LSBS, 600e-6 * cmath.exp(2.2j))
+    bench.codes = MID
+    bench.windows, bench.t_stop = leak.timeline()
+    untrimmed = bench.untrimmed()
+    assert abs(untrimmed["leak"]) == pytest.approx(600e-6, rel=1e-3)
+
+    print("each path is moved to 24 in turn, and its step read back")
+    characterized = bench.characterize()
+    assert [window["codes"] for window in characterized] == [(24, 16, 16, 16), (24, 16, 24, 16),
+                                                             (24, 24, 24, 16), STEPPED]
+    windows = [untrimmed, *characterized]
+    steps = model.path_steps([window["leak"] for window in windows], [window["codes"] for window in windows])
+    phases = model.gate_phases(untrimmed["gates"])
+    assert model.path_lsb(steps, phases) == pytest.approx(np.array(LSBS), rel=2e-2)
+
+    print("the trim confirms its codes and reports them")
+    trims = leak.trim(characterized[-1], STEPPED, steps, bench.confirm)
+    assert bench.codes == trims[-1]["codes"]
+    assert abs(trims[-1]["window"]["leak"]) < 0.5 * 36e-6
+    leak.report(untrimmed, characterized, steps, trims)
+    out = capsys.readouterr().out
+    printed = dict(re.findall(r"(?m)^(lsb_\w+_uv) = (\S+)$", out))
+    for path, lsb in zip(model.PATHS, LSBS):
+        assert float(printed[f"lsb_{path}_uv"]) == pytest.approx(abs(lsb) * 1e6, rel=2e-2)
+    assert "untrimmed_dbm = -54.437\n" in out
+
+
+# report
+
+def window_of(leak_phasor, codes, start=100e-9):
+    return {"leak": leak_phasor, "codes": codes, "start": start, "end": start + 4 * leak.PERIOD}
+
+
+def report_text(capsys, first_dbm, second_dbm):
+    """Report of a sample trimmed in two steps, whose predictions differ from the confirmed windows."""
+    phases = np.array(PHASES)
+    steps = np.array(LSBS) * phases
+    untrimmed = {**window_of(1e-3 * cmath.exp(0.4j), MID, 60e-9), "gates": list(0.5 * phases),
+                 "offsets": [0.3012, 0.2995, 0.2990, 0.3003], "current": 8.1e-3}
+    characterized = [window_of(1e-3, codes, 80e-9 + 16e-9 * index)
+                     for index, codes in enumerate([(24, 16, 16, 16), (24, 16, 24, 16), (24, 24, 24, 16), STEPPED])]
+
+    def amplitude(dbm):
+        return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+    trims = [{"codes": (31, 24, 24, 19), "scale": 1.0, "predicted": amplitude(-90.0) * 1j,
+              "window": window_of(amplitude(first_dbm), STEPPED)},
+             {"codes": (30, 24, 24, 18), "scale": 1.9, "predicted": amplitude(-85.0),
+              "window": window_of(amplitude(second_dbm), STEPPED)}]
+    leak.report(untrimmed, characterized, steps, trims)
+    return capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, second", [(-64.0, -72.5), (-72.5, -64.0)])
+def test_report_gives_each_column_its_own_figure(capsys, first, second):
+    print(f"steps confirmed at {first} and {second} dBm, predicted at -90 and -85 dBm")
+    out = report_text(capsys, first, second)
+    assert "untrimmed_dbm = -50.000\n" in out
+    assert f"step1_dbm = {first:.3f}\n" in out and f"step2_dbm = {second:.3f}\n" in out
+    assert "step1_predicted_dbm = -90.000\n" in out and "step2_predicted_dbm = -85.000\n" in out
+    assert "predicted_dbm = -85.000\n" in out and f"leak_dbm = {second:.3f}\n" in out
+    assert "code_ip = 30\n" in out and "code_qp = 18\n" in out and "trim_steps = 2\n" in out
+    assert "lsb_qn_uv = 58.00\n" in out and "lsb_ip_uv = 36.00\n" in out
+    assert f"lsb_in_deg = {math.degrees(1.15):.1f}\n" in out
+    assert "active_ma = 8.100\n" in out
 
 
 # ngspice session

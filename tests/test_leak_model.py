@@ -142,31 +142,55 @@ def test_search_with_bad_inputs():
         model.trimmed_phasor(100e-6, MID, (16, 16, 16, 40), ideal_steps())
 
 
-# secant refinement
+# steps measured path by path
 
-def test_secant_recovers_the_lsb():
-    print("two points of a leakage with a 1.6 times larger LSB turned by 20 degrees")
-    true_lsb = 1.6 * LSB * cmath.exp(1j * math.radians(20))
+def staircase(steps, untrimmed=500e-6 * cmath.exp(-1.2j), order=(0, 2, 1, 3), code=24):
+    """Leakage at mid-scale and after moving each path in turn to code, for known per-path steps."""
+    codes = [MID]
+    for path in order:
+        moved = list(codes[-1])
+        moved[path] = code
+        codes.append(tuple(moved))
+    return [model.trimmed_phasor(untrimmed, MID, step, steps) for step in codes], codes
+
+
+def test_path_steps_of_unequal_paths():
+    print("four paths of 38, 52, 61 and 44 uV at unequal angles are read back each")
     phases = model.gate_phases([1, cmath.exp(-1.6j), -1, 1j])
-    untrimmed = 500e-6 * cmath.exp(-1.2j)
+    lsbs = [38e-6 * cmath.exp(1.1j), 52e-6 * cmath.exp(1.4j), 61e-6 * cmath.exp(1.2j), 44e-6 * cmath.exp(1.3j)]
+    steps = np.array(lsbs) * phases
+    leakages, codes = staircase(steps)
+    measured = model.path_steps(leakages, codes)
+    assert measured == pytest.approx(steps, rel=1e-9)
+    assert model.path_lsb(measured, phases) == pytest.approx(np.array(lsbs), rel=1e-9)
 
-    def measured(codes):
-        return model.trimmed_phasor(untrimmed, MID, codes, model.code_steps(true_lsb, phases))
-
-    first, predicted = model.search_codes(untrimmed, MID, model.code_steps(LSB, phases))
-    assert abs(measured(first)) > 4 * abs(predicted)
-    lsb = model.secant_lsb(untrimmed, MID, measured(first), first, phases)
-    assert lsb == pytest.approx(true_lsb, rel=1e-9)
-    second, predicted = model.search_codes(measured(first), first, model.code_steps(lsb, phases))
-    assert abs(measured(second)) == pytest.approx(abs(predicted), rel=1e-6)
-    assert abs(measured(second)) < abs(true_lsb) / 2
+    print("the same from a staircase in another order, stepping down to 10")
+    leakages, codes = staircase(steps, order=(3, 1, 0, 2), code=10)
+    assert model.path_steps(leakages, codes) == pytest.approx(steps, rel=1e-9)
 
 
-def test_secant_needs_moved_codes():
-    print("codes that did not move, or moved only in common along I, give no secant")
+def test_search_with_measured_steps_reaches_the_residue():
+    print("a search on the measured steps of unequal paths leaves less than half the smallest step")
+    phases = model.gate_phases([1, cmath.exp(-1.6j), -1, 1j])
+    steps = np.array([38e-6, 52e-6 * cmath.exp(0.3j), 61e-6 * cmath.exp(-0.2j), 44e-6]) * cmath.exp(1.2j) * phases
+    leakages, codes = staircase(steps)
+    codes_found, predicted = model.search_codes(leakages[-1], codes[-1], model.path_steps(leakages, codes))
+    truth = model.trimmed_phasor(leakages[0], MID, codes_found, steps)
+    assert abs(truth) == pytest.approx(abs(predicted), rel=1e-9)
+    assert abs(truth) < 19e-6
+
+
+def test_path_steps_need_one_path_a_set():
+    print("sets that move two paths, none, or one path twice, and short or garbled lists, fail")
+    steps = model.code_steps(LSB, IDEAL)
+    leakages, codes = staircase(steps)
     with pytest.raises(ValueError):
-        model.secant_lsb(100e-6, MID, 90e-6, MID, IDEAL)
+        model.path_steps(leakages, [codes[0], (24, 24, 16, 16), *codes[2:]])
     with pytest.raises(ValueError):
-        model.secant_lsb(100e-6, MID, 90e-6, (17, 16, 17, 16), IDEAL)
+        model.path_steps(leakages, [codes[0], codes[0], *codes[2:]])
     with pytest.raises(ValueError):
-        model.secant_lsb(float("nan"), MID, 90e-6, (18, 16, 16, 16), IDEAL)
+        model.path_steps(leakages, [MID, (24, 16, 16, 16), (20, 16, 16, 16), (20, 24, 16, 16), (20, 24, 24, 16)])
+    with pytest.raises(ValueError):
+        model.path_steps(leakages[:4], codes[:4])
+    with pytest.raises(ValueError):
+        model.path_steps([float("nan"), *leakages[1:]], codes)
