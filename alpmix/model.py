@@ -259,8 +259,8 @@ def trimmed_phasor(reference, reference_codes, codes, steps):
     return complex(reference + np.sum(moved * _four(steps, "steps")))
 
 
-def search_codes(reference, reference_codes, steps):
-    """Codes from 0 to 31 that leave the least leakage, and the leakage that they leave.
+def search_codes(reference, reference_codes, steps, low=CODE_MIN, high=CODE_MAX):
+    """Codes from low to high that leave the least leakage, and the leakage that they leave.
 
     Every code set is tried, the I pair against the Q pair. The I+ and I- steps nearly oppose each
     other, so a pair moved together changes the leakage by a few percent of an LSB only, through the
@@ -273,9 +273,12 @@ def search_codes(reference, reference_codes, steps):
     steps = _four(steps, "steps")
     if np.any(steps == 0):
         raise ValueError("a path has no step")
+    if not (isinstance(low, numbers.Integral) and isinstance(high, numbers.Integral)
+            and CODE_MIN <= low < high <= CODE_MAX):
+        raise ValueError(f"code range {low!r} to {high!r} does not lie within {CODE_MIN} to {CODE_MAX}")
 
     # Tabulate the I pair and the Q pair
-    grid = np.arange(CODE_MIN, CODE_MAX + 1)
+    grid = np.arange(low, high + 1)
     sums, moves, squares = [], [], []
     for first, second in ((0, 2), (1, 3)):
         sums.append(((grid[:, None] - start[first]) * steps[first]

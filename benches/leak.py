@@ -27,17 +27,24 @@ I_TYPICAL = 7.8e-3
 # Session timeline, in LO periods
 # The TIA reset is released at 50 ns, and the untrimmed leakage then drifts, by up to a quarter in
 # the next 60 ns on the samples run so far, so the mid-scale window ends at 97 ns. Each path's step
-# is then measured by moving its code from 16 to 24, one path at a time. After a code change the
+# is then measured by moving its code from 16 to 31, one path at a time. After a code change the
 # leakage moves for about 10 ns and then creeps, by about 7 uV between 28 and 44 ns; the step
 # windows catch most of the move, and the refinement scales the steps if they fall short. The
 # confirming windows settle longer, because the trimmed leakage is tens of microvolts.
 UNTRIMMED_PERIODS = 42
-STEP_CODE = 24
+STEP_CODE = 31
 STEP_SETTLE_PERIODS = 4
 STEP_WINDOW_PERIODS = 2
 SETTLE_PERIODS = 12
 WINDOW_PERIODS = 4
 REFINE_DBM = -66.0
+
+# The search keeps the top bit set, and takes each path's step over its whole upper range. The drawn
+# bits weigh about 1, 2, 4.33, 9.37 and 20.1 unit steps, so a move across the top bit is far from
+# linear in the code, and the code follows the chord from 16 to 31 within about half a step. Steps
+# taken from 16 to 24 left -69.5 and -72.7 dBm on samples 1 and 2, where the prediction was -88 and
+# -90 dBm. Codes 16 to 31 still reach 15 steps each way along I and along Q.
+SEARCH_LOW = 16
 
 # Port and switch of the chop gain
 R_SOURCE = 50.0
@@ -209,7 +216,7 @@ def trim(reference, reference_codes, steps, confirm, refine_dbm=REFINE_DBM):
     searches again from the confirmed window. Returns each step's codes, the scale of its steps,
     its predicted leakage and its window.
     """
-    codes, predicted = model.search_codes(reference["leak"], reference_codes, steps)
+    codes, predicted = model.search_codes(reference["leak"], reference_codes, steps, low=SEARCH_LOW)
     trims = [{"codes": codes, "scale": 1.0, "predicted": predicted, "window": confirm(codes)}]
     first = trims[0]["window"]["leak"]
     if measure.dbm(abs(first)) <= refine_dbm:
@@ -221,7 +228,7 @@ def trim(reference, reference_codes, steps, confirm, refine_dbm=REFINE_DBM):
         print("no refinement: the search kept the codes")
         return trims
     scale = (first - reference["leak"]) / expected
-    refined, predicted = model.search_codes(first, codes, scale * np.asarray(steps))
+    refined, predicted = model.search_codes(first, codes, scale * np.asarray(steps), low=SEARCH_LOW)
     if refined == codes:
         print("the refined search keeps the codes, so the first window stands")
         trims.append({**trims[0], "scale": scale, "predicted": predicted})

@@ -90,12 +90,12 @@ LO leakage trim
 Without trim, the four paths' LO fundamentals cancel at the RF port only as far as the switches, the phase edges and the TIA input offsets match. The dominant term is the TIA input offset, which the switches chop to the LO frequency. Trim each part once, with the receiver awake and the antenna port terminated:
 
 1. Set every code to 16 and measure the complex LO leakage at the RF port.
-2. Move the I+, I−, Q− and Q+ codes to 24, one at a time, and measure the leakage after each move. Each change, divided by 8, is that path's step per LSB.
-3. From the last measurement, search the codes from 0 to 31 that cancel the leakage with the four measured steps.
+2. Move the I+, I−, Q− and Q+ codes to 31, one at a time, and measure the leakage after each move. Each change, divided by 15, is that path's step per LSB.
+3. From the last measurement, search the codes from 16 to 31 that cancel the leakage with the four measured steps.
 4. Set the codes and measure again.
 5. If the residual is above −66 dBm, scale the four steps by the ratio of the measured change to the predicted one, and search and step once more.
 
-The steps differ from part to part and from path to path, so they are measured on the part itself rather than taken from the model. The I+ and I− steps nearly oppose each other, as do the Q ones, so after step 2 the leakage is back near its mid-scale value.
+The steps differ from part to part and from path to path, so they are measured on the part itself rather than taken from the model. The I+ and I− steps nearly oppose each other, as do the Q ones, so after step 2 the leakage is back near its mid-scale value. The top bit stays set, because the binary-weighted branches are drawn with wider fingers for the higher bits, which conduct more per micron: the bits weigh about 1, 2, 4.33, 9.37 and 20.1 unit steps, so a code that crosses 16 moves the leakage by far more than one step. Between 16 and 31 the leakage follows the chord within about half a step, and each pair still reaches 15 steps either way.
 
 The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. The table below comes from the CI run of commit da5643c, whose bench still searched with one LSB phasor for every path (47 uV at 73 degrees, measured on an earlier netlist) instead of step 2. Every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
 

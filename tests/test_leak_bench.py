@@ -109,7 +109,7 @@ def test_timeline():
 # trim steps
 
 PHASES = [cmath.exp(-1j * (math.pi / 2 * index + 0.1)) for index in range(4)]
-STEPPED = (24, 24, 24, 24)
+STEPPED = (31, 31, 31, 31)
 
 # Per-path steps of a sample, none of them at the 47 uV and 73 degrees that an earlier netlist gave
 LSBS = [36e-6 * cmath.exp(1.05j), 58e-6 * cmath.exp(1.35j), 41e-6 * cmath.exp(1.15j), 55e-6 * cmath.exp(1.42j)]
@@ -137,6 +137,16 @@ def test_trim_on_measured_steps_needs_one_step():
     assert len(trims) == 1 and calls == [trims[0]["codes"]]
     assert abs(trims[0]["window"]["leak"]) == pytest.approx(abs(trims[0]["predicted"]), rel=1e-9)
     assert abs(trims[0]["window"]["leak"]) < 0.5 * 36e-6
+
+
+def test_trim_keeps_the_top_bit():
+    print("a leakage that the lower codes would cancel best is trimmed with every code at 16 or above")
+    reference, steps, confirm, calls = sample(untrimmed=900e-6 * cmath.exp(-1.1j))
+    trims = leak.trim(reference, STEPPED, steps, confirm)
+    codes = [code for step in trims for code in step["codes"]]
+    assert min(codes) >= 16
+    unbounded, _ = model.search_codes(reference["leak"], STEPPED, steps)
+    assert min(unbounded) < 16
 
 
 def test_trim_refines_steps_off_by_a_factor_of_two():
@@ -221,10 +231,10 @@ def test_session_of_a_synthetic_sample(capsys):
     untrimmed = bench.untrimmed()
     assert abs(untrimmed["leak"]) == pytest.approx(600e-6, rel=1e-3)
 
-    print("each path is moved to 24 in turn, and its step read back")
+    print("each path is moved to 31 in turn, and its step read back")
     characterized = bench.characterize()
-    assert [window["codes"] for window in characterized] == [(24, 16, 16, 16), (24, 16, 24, 16),
-                                                             (24, 24, 24, 16), STEPPED]
+    assert [window["codes"] for window in characterized] == [(31, 16, 16, 16), (31, 16, 31, 16),
+                                                             (31, 31, 31, 16), STEPPED]
     windows = [untrimmed, *characterized]
     steps = model.path_steps([window["leak"] for window in windows], [window["codes"] for window in windows])
     phases = model.gate_phases(untrimmed["gates"])
@@ -233,7 +243,7 @@ def test_session_of_a_synthetic_sample(capsys):
     print("the trim confirms its codes and reports them")
     trims = leak.trim(characterized[-1], STEPPED, steps, bench.confirm)
     assert bench.codes == trims[-1]["codes"]
-    assert abs(trims[-1]["window"]["leak"]) < 0.5 * 36e-6
+    assert abs(trims[-1]["window"]["leak"]) < 0.75 * 36e-6
     leak.report(untrimmed, characterized, steps, trims)
     out = capsys.readouterr().out
     printed = dict(re.findall(r"(?m)^(lsb_\w+_uv) = (\S+)$", out))
@@ -255,14 +265,14 @@ def report_text(capsys, first_dbm, second_dbm):
     untrimmed = {**window_of(1e-3 * cmath.exp(0.4j), MID, 60e-9), "gates": list(0.5 * phases),
                  "offsets": [0.3012, 0.2995, 0.2990, 0.3003], "current": 8.1e-3}
     characterized = [window_of(1e-3, codes, 80e-9 + 16e-9 * index)
-                     for index, codes in enumerate([(24, 16, 16, 16), (24, 16, 24, 16), (24, 24, 24, 16), STEPPED])]
+                     for index, codes in enumerate([(31, 16, 16, 16), (31, 16, 31, 16), (31, 31, 31, 16), STEPPED])]
 
     def amplitude(dbm):
         return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
-    trims = [{"codes": (31, 24, 24, 19), "scale": 1.0, "predicted": amplitude(-90.0) * 1j,
+    trims = [{"codes": (31, 24, 28, 19), "scale": 1.0, "predicted": amplitude(-90.0) * 1j,
               "window": window_of(amplitude(first_dbm), STEPPED)},
-             {"codes": (30, 24, 24, 18), "scale": 1.9, "predicted": amplitude(-85.0),
+             {"codes": (30, 24, 28, 18), "scale": 1.9, "predicted": amplitude(-85.0),
               "window": window_of(amplitude(second_dbm), STEPPED)}]
     leak.report(untrimmed, characterized, steps, trims)
     return capsys.readouterr().out

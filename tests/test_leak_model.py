@@ -142,6 +142,18 @@ def test_search_with_bad_inputs():
         model.trimmed_phasor(100e-6, MID, (16, 16, 16, 40), ideal_steps())
 
 
+def test_search_within_a_code_range():
+    print("a search held to codes 16 to 31 moves the path on the other side of each pair")
+    assert model.search_codes(-4 * LSB, MID, ideal_steps())[0] == (18, 16, 14, 16)
+    codes, residual = model.search_codes(4 * LSB, MID, ideal_steps(), low=16)
+    assert codes == (16, 16, 20, 16) and abs(residual) < 1e-15
+    codes, residual = model.search_codes(-4 * LSB, MID, ideal_steps(), low=16)
+    assert codes == (20, 16, 16, 16) and abs(residual) < 1e-15
+    for low, high in ((16, 16), (-1, 31), (0, 32), (16.0, 31)):
+        with pytest.raises(ValueError):
+            model.search_codes(LSB, MID, ideal_steps(), low=low, high=high)
+
+
 # steps measured path by path
 
 def staircase(steps, untrimmed=500e-6 * cmath.exp(-1.2j), order=(0, 2, 1, 3), code=24):
@@ -173,7 +185,7 @@ def test_search_with_measured_steps_reaches_the_residue():
     print("a search on the measured steps of unequal paths leaves less than half the smallest step")
     phases = model.gate_phases([1, cmath.exp(-1.6j), -1, 1j])
     steps = np.array([38e-6, 52e-6 * cmath.exp(0.3j), 61e-6 * cmath.exp(-0.2j), 44e-6]) * cmath.exp(1.2j) * phases
-    leakages, codes = staircase(steps)
+    leakages, codes = staircase(steps, code=31)
     codes_found, predicted = model.search_codes(leakages[-1], codes[-1], model.path_steps(leakages, codes))
     truth = model.trimmed_phasor(leakages[0], MID, codes_found, steps)
     assert abs(truth) == pytest.approx(abs(predicted), rel=1e-9)
