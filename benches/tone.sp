@@ -3,6 +3,10 @@ Alpmix tone bench
 .include $ROOT/benches/awake.inc
 * KLU solves the whole receiver about a tenth faster than the default solver
 .option num_threads=1 klu
+* Without XSPICE devices ngspice keeps its truncation tolerance of 7, at which the slow corner read an
+* IRR of 35.8 dB and S11 of -14.49 dB. At 3 it read 53.6 and -14.23 dB, within 2 dB and 0.01 dB of
+* a run at 1, for 1.4 times the time points of 7 and 0.64 times those of 1.
+.option trtol=3
 
 * Upper-sideband tone, 4 MHz above the carrier
 .param f_rf=437.92e6 rf_emf=4m
