@@ -114,7 +114,24 @@ Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / 
 10      -56.64          -87.20            -75.93           18 / 26 / 16 / 16
 ======  ==============  ================  ===============  ===========================
 
-The prediction is only what is left after rounding to whole codes, so it reads far below the confirmed figure. The confirmed residue of 27 to 65 uV comes from the spread of the LSB phasor between samples and the slow drift of the mid-scale leakage, which the model does not predict.
+With the procedure above, a ``signoff sim`` run of the leak bench at typical met the limit on every sample after one step, and the worst sample read −71.3 dBm. Each path's LSB read 41 to 52 uV at 60 to 67 degrees from its own gate, and the four step windows cost 62 to 91 s of each sample's 227 to 304 s of CPU:
+
+======  ==============  ================  ===============  ===========================
+Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / qp
+======  ==============  ================  ===============  ===========================
+1       -54.25          -82.59            -80.60           31 / 19 / 23 / 31
+2       -59.08          -87.00            -71.32           23 / 31 / 31 / 31
+3       -60.40          -86.62            -81.57           31 / 31 / 28 / 24
+4       -59.02          -84.08            -81.95           31 / 31 / 27 / 24
+5       -56.75          -84.21            -75.39           31 / 31 / 31 / 20
+6       -60.94          -86.82            -78.64           31 / 31 / 29 / 24
+7       -64.75          -84.28            -76.23           28 / 31 / 31 / 28
+8       -69.03          -84.33            -74.56           31 / 31 / 29 / 30
+9       -59.15          -91.37            -76.96           29 / 28 / 31 / 20
+10      -56.64          -84.35            -84.01           31 / 31 / 28 / 20
+======  ==============  ================  ===============  ===========================
+
+In both tables the prediction is only what is left after rounding to whole codes, so it reads below the confirmed figure. The confirmed residue comes from the drift of the mid-scale leakage and, with measured steps, from the codes' departure from the chord between 16 and 31 (sample 2 moved I+ from 31 to 23, across bit 3), which the linear model does not predict.
 
 .. image:: plot_leakage.png
 

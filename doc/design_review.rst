@@ -43,8 +43,8 @@ Review of the plan
    * - 6
      - A bench cannot start awake, and a 400 ns tone run left too short a settled window, so the IRR and S11 bins leaked.
      - Blocks gain, S11, function
-     - Every active bench starts with en low and raises it at 5 ns. The tone bench runs 550 ns and measures the last 250 ns. The sequencer decodes one saturating counter.
-     - The tone bench prints ``window_start_ns`` and ``ready_ns``, and gives no figure when ready rises inside the window.
+     - Every active bench starts from an operating point with en low. The sequencer decodes one saturating counter. The tone bench wakes the core by sources, runs 460 ns and measures the last 250 ns.
+     - The tone bench prints ``settled_ns`` and ``window_start_ns``, and gives no figure when the outputs settle by the wake-up rule only after its window starts (``tests/test_benches.py``).
    * - 7
      - Leakage budgeted by width missed the long tail and output devices, which alone leak 5 to 8 uA at the fast corner.
      - Blocks power_down
@@ -58,8 +58,8 @@ Review of the plan
    * - 9
      - A trim characterised on another netlist than the confirming run meets another mismatch draw and leaves about −53 dBm.
      - Blocks lo_leakage
-     - The search and its confirmation run in one ngspice session on the netlist that sign-off supplies.
-     - The leak command prints the untrimmed, predicted and confirmed leakage and the codes of each of ten samples. Predicted and confirmed do not agree within 3 dB: the prediction is only the rounding residue of whole codes, while the confirmed residue of 27 to 65 uV comes from the spread of the LSB phasor and the slow drift of the untrimmed leakage. Every sample is still trimmed below -73 dBm in one step.
+     - The search, the measurement of each path's step and the confirmation run in one ngspice session on the netlist that sign-off supplies.
+     - The leak command prints the untrimmed, predicted and confirmed leakage, each path's measured LSB and the codes of each of ten samples. Predicted and confirmed do not agree within 3 dB: the prediction is only the rounding residue of whole codes, while the confirmed residue comes from the drift of the untrimmed leakage and the codes' departure from the chord that the steps are measured on. In a ``signoff sim`` run with measured steps every sample was trimmed below −71 dBm in one step (``tests/test_leak_bench.py`` runs the session on a synthetic sample).
    * - 10
      - With the clock stopped by en, a sequencer that clears only on a clock edge keeps the TIAs drawing 3.4 mA in sleep.
      - Blocks power_down
@@ -177,7 +177,7 @@ The first release was simulated at three corners, and its circuits, benches and 
      - Zbb of about 240 ohm with about 34 pF a node filters a 20 MHz blocker by less than 2 dB, so two −30 dBm blockers exceed the output swing.
      - Blocks the oob_iip3 stretch row
      - None in this release. A class-AB output stage or more baseband capacitance, traded against the match, waits until the specification's rows stand.
-     - ``iip3`` at typical (stretch, printed).
+     - ``iip3`` at typical (stretch, printed), read as an intercept from two blocker levels.
    * - 28
      - At the crossed corner ff, 1.08 V, 105 C with the passives at bcs, the TIA's open-loop gain falls to 19.5 dB (26.9 at typical, 23.6 at the locked fast corner), Zbb rises to 554 − j181 ohm, and the tone bench on the extracted array reads Zin 62.8 − j49.5 ohm, S11 −7.6 dB and a gain of 24.6 dB, against −9 and 26 at the locked corners. The other five crossed corners meet every row.
      - Misses gain and s11 at a corner that the specification's ranges allow but do not lock
@@ -218,3 +218,28 @@ The second release's runs and the third release's model and benches were read ag
      - Blocks wake_up at a crossed corner
      - The sink's replica ratio is 24.6, which puts the trim in reset near its closed-loop value at every corner, and the replica carries 4% of the pair so the sink's gate charges in time.
      - ``make crossed`` (wake at ff_low), and ``wake`` at the locked corners.
+
+Review of the plan for the fourth release
+-----------------------------------------
+
+The plan was revised for the fourth and fifth releases, and one reviewer who had no part in the revision read the specification and the revised plan and worked cases by hand, with no simulation. The two findings below concern the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The iip3 bench's −40 dBm pilot at −4 MHz puts its image into the IM3 bin at +4 MHz, 53 to 75 dB down. A design that meets +5 dBm has its IM3 product at −100 dBm with −30 dBm blockers and −118 dBm with −36 dBm, below that image, so a slope check would fail exactly where the row is met.
+     - The stretch row gets no figure or a wrong one
+     - The pilot is lowered to −80 dBm, and a figure is given only where each IM3 reading stands 20 dB above the pilot's image (estimated from the blockers' image rejection in the same run) and above the empty bins at ±8 and ±28 MHz.
+     - ``iip3`` prints the image and the floor of each level, and ``tests/test_iip3_bench.py`` gives no figure for an image or a floor within 20 dB.
+   * - 34
+     - Halving the tone bench's time gives 30 to 40 CPU minutes, not 25, and the targets summed to 149 to 163 CPU minutes against the 150-minute limit before any drawn block.
+     - Blocks the 150-minute limit
+     - The tone bench wakes the core by sources, without the co-simulated sequencer, and runs 460 ns at a truncation tolerance of 3. The wake and pdn benches keep the sequencer.
+     - The CPU of each bench in its log (``ngspice_s``, ``cpu_s``), and the user time of the CI run.

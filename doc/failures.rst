@@ -149,3 +149,24 @@ Unknown commands reported as success
 
 Pause check lost to rounding
    A transient whose end equalled the last pause failed the "pause reached" check by rounding (ended at 145.200 ns, before 145.200 ns). The session now runs one LO period past its last window.
+
+IIP3 floor at signoff's tolerance
+   The first two-level run of the iip3 bench at typical (reltol 1e-3, 350 ns a level, window from 100 ns) read the IM3 product of the −36 dBm blockers only 14 dB above the empty bins at ±8 MHz, against the 20 dB that the bench needs, and the −80 dBm pilot only 14 dB above them too. The differential outputs still drifted after the TIA reset was released, and at that tolerance they wandered by about 0.3 mV. The bench now measures from 150 ns in a 400 ns run and runs the lower level at reltol 5e-4, which put the empty bins 28 dB under its product. The upper level, whose product is 18 dB stronger, stays at 1e-3, where its empty bins stood 37 dB under it. Run at 1e-3 too, the lower level read its product only 22 dB above the empty bins and 1.4 dB higher, for 454 s of CPU against 675 s.
+
+IIP3 slope from a desensitised pilot
+   In the same run the −30 dBm blockers compressed the pilot by 2.5 dB. Referring each level's IM3 product through its own pilot gave a slope of 3.34 dB per dB and no figure, although the product itself rose by 2.92. Both readings are now referred through the pilot's gain at the lower level, and the desensitisation is printed.
+
+Tone window inside the wake-up
+   Woken by sources, the receiver's output common mode overshoots to 0.321 V after the TIA reset is released at 50 ns, and comes within 5 mV of its final value (averaged over 8 LO periods) only at 161.6 ns at typical and 175.6 ns at the fast corner. A 400 ns run, whose last IF period starts at 150 ns, gave no figure at typical. The run is 460 ns, so the window starts at 210 ns.
+
+Leak steps measured during the wake-up drift
+   A first version of the per-path step measurement ended the mid-scale window at 69 ns and took the steps 16 ns apart. On sample 1 the leakage read 817 uV at mid-scale and 630 uV after the four steps, which nearly cancel, so it was still drifting, and the steps took the drift up as their own (65 uV on I+ against 43 to 50 uV on the others). The first trim read −63.2 dBm, and the refinement scaled the steps by 0.66 to reach −70.6 dBm. The mid-scale window again ends at 97 ns.
+
+Leak steps measured across a DAC carry
+   With the mid-scale window back at 97 ns, steps measured by moving each code from 16 to 24 left −69.5 and −72.7 dBm on samples 1 and 2, against predictions of −88.4 and −90.4 dBm. Those steps switch bit 3 alone, while the search's moves crossed 24 and 16, where the drawn bits' weights (about 1, 2, 4.33, 9.37 and 20.1 unit steps) make the leakage jump by two or more steps for one code. Each path now moves from 16 to 31, and the search keeps its codes from 16 to 31, along a chord that the codes follow within about half a step. Sample 1 then read −80.6 dBm after one step.
+
+Planted loop fault counted as an error
+   The loop bench first gave no differential margin at all for a loop with positive feedback at 100 kHz. signoff's faults check, run on a configuration that held only the loop bench, the tia_stability row and the sign fault, reported that no item of the row went from pass to fail, because a row with no figure is an error rather than a catch. Such a loop is unstable, and its margin is now printed negative (−118.3 degrees at typical for the flipped deck), which fails the row and which the same check counts as caught.
+
+Image rejection lost to the truncation tolerance
+   Woken by sources, with no XSPICE device in the deck, the tone bench ran at ngspice's truncation tolerance of 7 and read an IRR of 47.2, 35.8 and 48.0 dB at typical, slow and fast, against 80.9, 58.1 and 56.6 dB in the third release's runs through the sequencer, whose XSPICE devices had cut the tolerance to 1. The same decks rerun at typical and slow with trtol 1 read 71.2 and 55.1 dB, and S11 moved from −13.18 to −13.15 dB and from −14.49 to −14.23 dB. At trtol 3 the slow corner read 53.6 and −14.23 dB, with 1.4 times the time points of 7 against 2.2 times at 1, so the tone deck sets trtol to 3.

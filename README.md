@@ -38,7 +38,7 @@ Every row of the specification is met at every locked corner, and `signoff run s
 | Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.901 / 0.078 ns | | | stock flow | flow |
 | Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −8.96 dBm (unmet) | | | extracted array | iip3 |
 
-signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. A fourth planted fault, a loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch), is planted in signoff/alpmix.toml too: the loop bench then reads the differential loop as positive feedback at 100 kHz and prints its margin negative (−118.3, −121.6 and −112.6 degrees at typical, slow and fast), where the deck alone would read about 240 degrees, and `signoff run --only faults` on a configuration with the loop bench, the tia_stability row and this fault alone counted it caught. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
 
 ## Getting started
 
@@ -55,24 +55,26 @@ make test    # runs the tests, then signoff run on every configuration in signof
 
 ## Benches
 
-Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are those of the CI run at commit da5643c, on 8 cores all busy: the ngspice analysis time that each bench prints (`ngspice_s`), or the command's own CPU time (`cpu_s`).
+Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are the ngspice analysis time that each bench prints (`ngspice_s`), or the command's own CPU time (`cpu_s`). Those of the tone, iip3 and leak benches come from single `signoff sim` runs of their present form, on a machine whose 8 cores were shared with other work; the others are from the CI run at commit da5643c, on 8 cores all busy.
 
 | Bench | What it runs | Prints | CPU a run |
 |---|---|---|---|
-| tone | The receiver woken through its sequencer, a 437.92 MHz tone from 50 ohm, 460 ns, one IF period after ready; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, ready, the model's gain and its error | 1183 to 1351 s |
+| tone | The analog core woken by sources, a 437.92 MHz tone from 50 ohm, 460 ns, the last IF period once the outputs have settled; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, settle time and window start, the model's gain and its error | 644 to 744 s a corner |
 | wake | The receiver woken through its sequencer, 300 ns | wake-up time, input common-mode error, final supply current | 656 to 731 s |
 | pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes and sleeps again in 240 ns | sleeping current of each block, shutdown | 519 s at fast |
-| leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, the model's code search, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, codes | 227 to 249 s a sample |
+| leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, each path's code moved from 16 to 31 in turn, the model's code search over codes 16 to 31 with the measured steps, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, each path's LSB, codes | 227 to 304 s a sample, 62 to 91 s of it in the step windows |
 | model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 26 to 31 s |
-| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset and a pilot, 350 ns | out-of-band IIP3 | 467 s |
-| loop | TIA and bias, AC loop gains with the loops broken | DM and CM phase margins | 5 to 11 s |
+| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset, at −36 and then −30 dBm, and a −80 dBm pilot at −4 MHz, 400 ns a level, the lower level at reltol 5e-4 | IM3 at both levels (input-referred), slope, pilot image, floor, out-of-band IIP3 | 1159 s at typical (675 s at −36 dBm, 483 s at −30 dBm) |
+| loop | TIA and bias, AC loop gains with the loops broken | phase of each loop gain at 100 kHz and at unity, DM and CM phase margins (negative for a loop with positive feedback at 100 kHz or a margin outside 0 to 180 degrees) | 5 to 11 s |
 | seq | The sequencer's self-checking Icarus bench and reset test, and its synthesised netlist | failures, reset unknowns | 1 s |
 | flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 127 s |
 | tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 3 to 6 s |
 | lopath | LO divider, drivers and switch array (in sweeps/alpmix_crossed.toml, run by make crossed) | gap, ramp, widths, duties, header droop, LO path current | about 60 s |
 | array | Switch array alone (signoff/alpmix_switch_array.toml) | worst Rsw of the four paths | under 1 s |
 
-The tone, wake and pdn benches wake the receiver through its sequencer, co-simulated from the RTL. The leak and iip3 benches measure steady-state figures and wake the analog core by sources, without the sequencer: en, bias_en and drv_en rise at 1 ns and the TIA reset is released at 50 ns (benches/awake.inc). ngspice cuts its truncation tolerance from 7 to 1 whenever XSPICE devices are present, which doubles the time points of a whole-receiver run, and overriding it stopped the co-simulation with a time reversal at the fast corner. The leak command therefore stands in for ready with three checks: the switch gates swing, the supply current is at least half the typical current, and every code pin sits at its level.
+The wake and pdn benches wake the receiver through its sequencer, co-simulated from the RTL, so that the whole circuit with its logic wakes and sleeps at every locked corner. The tone, leak and iip3 benches measure steady-state figures and wake the analog core by sources, without the sequencer: en, bias_en and drv_en rise at 1 ns and the TIA reset is released at 50 ns (benches/awake.inc). ngspice cuts its truncation tolerance from 7 to 1 whenever XSPICE devices are present, which doubles the time points of a whole-receiver run, and overriding it stopped the co-simulation with a time reversal at the fast corner. Without XSPICE devices ngspice keeps a truncation tolerance of 7, which cost the tone bench 18 dB of IRR at the slow corner (35.8 against 53.6 dB at 3), so the tone deck sets it to 3. These benches stand in for ready with their own checks. The tone bench needs the switch gates to swing and the outputs to have settled by the wake-up rule before its window starts: the output common mode within 5 mV and the supply current within 2% of their values at the end of the run, averaged over 8 LO periods, with at least half the typical current and less than 1 mV and 0.5% of drift over the last 50 ns. The leak command needs the gates to swing, at least half the typical current and every code pin at its level.
+
+Every bench also reads its own ngspice log and gives no figure when the log shows an operating point that fell back to a transient one ("Transient op"), an operating point or analysis that failed or was aborted ("timestep too small", "simulation(s) aborted"), an analysis that stopped early, a failed meas, or an error. signoff only notes a fallback operating point of a plain deck, so every plain deck has a post-step that applies this check (alpmix/decks.py, `check_log`).
 
 ## Ports
 
@@ -121,6 +123,6 @@ While `tia_rst` is asserted the TIA inputs and outputs and the RF node are held 
 
 ## Status
 
-This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds one row, the out-of-band IIP3 stretch row (−8.96 dBm against +5 dBm), which gates nothing. It needs a baseband that holds two −30 dBm blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
+This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds one row, the out-of-band IIP3 stretch row, which gates nothing. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it read −13.2 dBm (IM3 slope 3.02), 18 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
 
 Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 163 ns against a 150 ns target, and the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 27% of the noise power at typical. At the crossed corner ff, 1.08 V, 105 C, S11 keeps only 0.07 dB of margin (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
