@@ -166,10 +166,6 @@ CODE_MIN = 0
 CODE_MAX = 31
 CODE_MID = 16
 
-# LSB phasor of one unit branch, relative to its own gate's phase. The leak command's first steps
-# measured 44.7 uV at 70.9 deg and 48.3 uV at 76.1 deg on samples 1 and 2 at typical.
-LSB_PHASOR = 47e-6 * cmath.exp(1j * math.radians(73))
-
 # Each code moved costs this fraction of an LSB in the search
 MOVE_COST = 0.05
 
@@ -263,8 +259,8 @@ def trimmed_phasor(reference, reference_codes, codes, steps):
     return complex(reference + np.sum(moved * _four(steps, "steps")))
 
 
-def search_codes(reference, reference_codes, steps):
-    """Codes from 0 to 31 that leave the least leakage, and the leakage that they leave.
+def search_codes(reference, reference_codes, steps, low=CODE_MIN, high=CODE_MAX):
+    """Codes from low to high that leave the least leakage, and the leakage that they leave.
 
     Every code set is tried, the I pair against the Q pair. The I+ and I- steps nearly oppose each
     other, so a pair moved together changes the leakage by a few percent of an LSB only, through the
@@ -277,9 +273,12 @@ def search_codes(reference, reference_codes, steps):
     steps = _four(steps, "steps")
     if np.any(steps == 0):
         raise ValueError("a path has no step")
+    if not (isinstance(low, numbers.Integral) and isinstance(high, numbers.Integral)
+            and CODE_MIN <= low < high <= CODE_MAX):
+        raise ValueError(f"code range {low!r} to {high!r} does not lie within {CODE_MIN} to {CODE_MAX}")
 
     # Tabulate the I pair and the Q pair
-    grid = np.arange(CODE_MIN, CODE_MAX + 1)
+    grid = np.arange(low, high + 1)
     sums, moves, squares = [], [], []
     for first, second in ((0, 2), (1, 3)):
         sums.append(((grid[:, None] - start[first]) * steps[first]
@@ -304,14 +303,30 @@ def search_codes(reference, reference_codes, steps):
     return codes, trimmed_phasor(reference, start, codes, steps)
 
 
-def secant_lsb(first, first_codes, second, second_codes, phases):
-    """LSB phasor from the leakage measured at two code sets.
+def path_steps(leakages, code_sets):
+    """Each path's phasor per LSB at the RF port, from the leakage measured at successive code sets.
 
-        L = (P2 - P1) / sum_k (n2_k - n1_k) u_k
+    Each set moves exactly one path from the set before it, and every path is moved once:
+
+        s_k = (P_j - P_j-1) / (n_j,k - n_j-1,k)
     """
-    first = _phasor(first, "first leakage")
-    second = _phasor(second, "second leakage")
-    moved = np.sum((_codes(second_codes) - _codes(first_codes)) * _four(phases, "phases"))
-    if abs(moved) < 1:
-        raise ValueError("the codes moved by less than one LSB, too little for a secant")
-    return complex((second - first) / moved)
+    if len(leakages) != len(code_sets) or len(leakages) != len(PATHS) + 1:
+        raise ValueError(f"{len(leakages)} leakages at {len(code_sets)} code sets, not {len(PATHS) + 1} of each")
+    leakages = [_phasor(value, "leakage") for value in leakages]
+    code_sets = [_codes(codes) for codes in code_sets]
+    steps = [None] * len(PATHS)
+    for number in range(1, len(code_sets)):
+        moved = np.flatnonzero(code_sets[number] != code_sets[number - 1])
+        if moved.size != 1:
+            raise ValueError(f"code set {number} moves {moved.size} paths, not one")
+        path = int(moved[0])
+        if steps[path] is not None:
+            raise ValueError(f"path {PATHS[path]} is moved twice")
+        change = code_sets[number][path] - code_sets[number - 1][path]
+        steps[path] = (leakages[number] - leakages[number - 1]) / change
+    return np.array(steps, dtype=complex)
+
+
+def path_lsb(steps, phases):
+    """Each path's LSB phasor, its step turned back by its own gate's phase."""
+    return _four(steps, "steps") / _four(phases, "phases")

@@ -90,11 +90,14 @@ LO leakage trim
 Without trim, the four paths' LO fundamentals cancel at the RF port only as far as the switches, the phase edges and the TIA input offsets match. The dominant term is the TIA input offset, which the switches chop to the LO frequency. Trim each part once, with the receiver awake and the antenna port terminated:
 
 1. Set every code to 16 and measure the complex LO leakage at the RF port.
-2. Predict the codes that cancel it with the model's LSB phasors, and clamp each code to 0 to 31.
-3. Set the codes and measure again.
-4. If the residual is above −66 dBm, correct the LSB phasor from the two measurements and step once more.
+2. Move the I+, I−, Q− and Q+ codes to 31, one at a time, and measure the leakage after each move. Each change, divided by 15, is that path's step per LSB.
+3. From the last measurement, search the codes from 16 to 31 that cancel the leakage with the four measured steps.
+4. Set the codes and measure again.
+5. If the residual is above −66 dBm, scale the four steps by the ratio of the measured change to the predicted one, and search and step once more.
 
-The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. In the CI run of commit da5643c every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
+The steps differ from part to part and from path to path, so they are measured on the part itself rather than taken from the model. The I+ and I− steps nearly oppose each other, as do the Q ones, so after step 2 the leakage is back near its mid-scale value. The top bit stays set, because the binary-weighted branches are drawn with wider fingers for the higher bits, which conduct more per micron: the bits weigh about 1, 2, 4.33, 9.37 and 20.1 unit steps, so a code that crosses 16 moves the leakage by far more than one step. Between 16 and 31 the leakage follows the chord within about half a step, and each pair still reaches 15 steps either way.
+
+The leak bench runs this procedure on transistors, with the extracted switch array, in one simulator session a mismatch sample, with the receiver woken by sources rather than by its sequencer. The table below comes from the CI run of commit da5643c, whose bench still searched with one LSB phasor for every path (47 uV at 73 degrees, measured on an earlier netlist) instead of step 2. Every sample met the limit after one step (the refinement was never needed), and the worst sample read −73.8 dBm:
 
 ======  ==============  ================  ===============  ===========================
 Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / qp
@@ -111,7 +114,24 @@ Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / 
 10      -56.64          -87.20            -75.93           18 / 26 / 16 / 16
 ======  ==============  ================  ===============  ===========================
 
-The prediction is only what is left after rounding to whole codes, so it reads far below the confirmed figure. The confirmed residue of 27 to 65 uV comes from the spread of the LSB phasor between samples and the slow drift of the mid-scale leakage, which the model does not predict.
+With the procedure above, a ``signoff sim`` run of the leak bench at typical met the limit on every sample after one step, and the worst sample read −71.3 dBm. Each path's LSB read 41 to 52 uV at 60 to 67 degrees from its own gate, and the four step windows cost 62 to 91 s of each sample's 227 to 304 s of CPU:
+
+======  ==============  ================  ===============  ===========================
+Sample  Mid-scale dBm   Predicted dBm     Confirmed dBm    Codes ip / qn / in / qp
+======  ==============  ================  ===============  ===========================
+1       -54.25          -82.59            -80.60           31 / 19 / 23 / 31
+2       -59.08          -87.00            -71.32           23 / 31 / 31 / 31
+3       -60.40          -86.62            -81.57           31 / 31 / 28 / 24
+4       -59.02          -84.08            -81.95           31 / 31 / 27 / 24
+5       -56.75          -84.21            -75.39           31 / 31 / 31 / 20
+6       -60.94          -86.82            -78.64           31 / 31 / 29 / 24
+7       -64.75          -84.28            -76.23           28 / 31 / 31 / 28
+8       -69.03          -84.33            -74.56           31 / 31 / 29 / 30
+9       -59.15          -91.37            -76.96           29 / 28 / 31 / 20
+10      -56.64          -84.35            -84.01           31 / 31 / 28 / 20
+======  ==============  ================  ===============  ===========================
+
+In both tables the prediction is only what is left after rounding to whole codes, so it reads below the confirmed figure. The confirmed residue comes from the drift of the mid-scale leakage and, with measured steps, from the codes' departure from the chord between 16 and 31 (sample 2 moved I+ from 31 to 23, across bit 3), which the linear model does not predict.
 
 .. image:: plot_leakage.png
 
