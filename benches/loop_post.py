@@ -19,21 +19,18 @@ def wrapped(degrees):
 def phase_margin(lf_phase, lf_gain_db, unity_phase, name="loop"):
     """Phase margin of a loop gain whose phase reads lf_phase at 100 kHz and unity_phase where |T| = 1.
 
-    A margin between 0 and 180 degrees is given only for negative feedback at low frequency, where T
-    has gain and lies within 90 degrees of the positive real axis. Any other loop is unstable, and
-    its margin is printed negative so that the row fails: a loop whose sign is flipped would
-    otherwise read about 240 degrees. A loop with no gain at 100 kHz has no crossing to read.
+    A margin is given only for negative feedback at low frequency, where T has gain and lies within
+    90 degrees of the positive real axis, and only between 0 and 180 degrees. A loop whose sign is
+    flipped would otherwise read about 240 degrees and pass.
     """
     if not lf_gain_db > 0:
         raise MeasureError(f"the {name} loop has {lf_gain_db:.1f} dB of gain at 100 kHz, so no crossing to read")
+    if abs(wrapped(lf_phase)) >= 90:
+        raise MeasureError(f"the {name} loop gain reads {lf_phase:.1f} degrees at 100 kHz, which is positive feedback")
     turns = lf_phase - wrapped(lf_phase)
     margin = 180 + unity_phase - turns
-    if abs(wrapped(lf_phase)) >= 90:
-        print(f"the {name} loop gain reads {lf_phase:.1f} degrees at 100 kHz, which is positive feedback")
-        return -abs(wrapped(margin))
     if not 0 < margin < 180:
-        print(f"the {name} loop's phase margin of {margin:.1f} degrees lies outside 0 to 180")
-        return -abs(wrapped(margin))
+        raise MeasureError(f"the {name} loop's phase margin of {margin:.1f} degrees lies outside 0 to 180")
     return margin
 
 

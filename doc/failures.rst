@@ -184,7 +184,7 @@ Leak steps measured across a DAC carry
    With the mid-scale window back at 97 ns, steps measured by moving each code from 16 to 24 left −69.5 and −72.7 dBm on samples 1 and 2, against predictions of −88.4 and −90.4 dBm. Those steps switch bit 3 alone, while the search's moves crossed 24 and 16, where the drawn bits' weights (about 1, 2, 4.33, 9.37 and 20.1 unit steps) make the leakage jump by two or more steps for one code. Each path now moves from 16 to 31, and the search keeps its codes from 16 to 31, along a chord that the codes follow within about half a step. Sample 1 then read −80.6 dBm after one step.
 
 Planted loop fault counted as an error
-   The loop bench first gave no differential margin at all for a loop with positive feedback at 100 kHz. signoff's faults check, run on a configuration that held only the loop bench, the tia_stability row and the sign fault, reported that no item of the row went from pass to fail, because a row with no figure is an error rather than a catch. Such a loop is unstable, and its margin is now printed negative (−118.3 degrees at typical for the flipped deck), which fails the row and which the same check counts as caught.
+   The loop bench gives no differential margin for a loop with positive feedback at 100 kHz. Entered as a planted fault of signoff/alpmix.toml, the flipped loop was not counted as caught, because signoff's faults check, run on a configuration that held only the loop bench, the tia_stability row and the sign fault, takes a row with no figure for an error rather than a catch. Printing such a margin negative would have made it count, but a bench must not give a figure for a loop it cannot read. The slip is therefore planted by a test instead (tests/test_loop_sign.py), which applies the patch to a copy of the project, runs the loop bench at typical, and finds a differential margin from the copy as it is and none from the flipped one.
 
 Image rejection lost to the truncation tolerance
    Woken by sources, with no XSPICE device in the deck, the tone bench ran at ngspice's truncation tolerance of 7 and read an IRR of 47.2, 35.8 and 48.0 dB at typical, slow and fast, against 80.9, 58.1 and 56.6 dB in the third release's runs through the sequencer, whose XSPICE devices had cut the tolerance to 1. The same decks rerun at typical and slow with trtol 1 read 71.2 and 55.1 dB, and S11 moved from −13.18 to −13.15 dB and from −14.49 to −14.23 dB. At trtol 3 the slow corner read 53.6 and −14.23 dB, with 1.4 times the time points of 7 against 2.2 times at 1, so the tone deck sets trtol to 3.

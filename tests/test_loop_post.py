@@ -31,22 +31,27 @@ def test_margin_of_an_unwrapped_phase():
     assert loop_post.phase_margin(352, 20, 241.7) == pytest.approx(61.7)
 
 
-def test_flipped_sign_reads_unstable():
-    print("the differential loop with its sign flipped reads 171.5 degrees at 100 kHz and -118.3 of margin")
-    figures = loop_post.loop_figures(loop_log(dm=(171.5, 28.9, 61.7)))
-    assert figures["dm_phase_margin_deg"] == pytest.approx(-118.3)
-    assert figures["cm_phase_margin_deg"] == pytest.approx(68.0)
+def test_flipped_sign_gives_no_margin():
+    print("the differential loop with its sign flipped reads 171.5 degrees at 100 kHz")
+    with pytest.raises(MeasureError):
+        loop_post.loop_figures(loop_log(dm=(171.5, 28.9, 61.7)))
 
-    print("a common-mode loop at -190 degrees is positive feedback too, and never reads positive")
-    figures = loop_post.loop_figures(loop_log(cm=(-190.0, 39.1, -300.0)))
-    assert figures["cm_phase_margin_deg"] == pytest.approx(-120.0)
-    assert loop_post.phase_margin(178.0, 20.0, -30.0) == pytest.approx(-150.0)
+    print("a common-mode loop at -190 degrees is positive feedback too")
+    with pytest.raises(MeasureError):
+        loop_post.loop_figures(loop_log(cm=(-190.0, 39.1, -300.0)))
+    with pytest.raises(MeasureError):
+        loop_post.phase_margin(178.0, 20.0, -30.0)
+
+    print("the flipped loop's own crossing would have read 241.7 degrees")
+    with pytest.raises(MeasureError):
+        loop_post.phase_margin(-188.5, 28.9, 61.7)
 
 
-@pytest.mark.parametrize("unity, margin", [(-181.0, -1.0), (5.0, -175.0), (0.0, -180.0)])
-def test_margin_outside_0_to_180_reads_negative(unity, margin):
-    print(f"a crossing at {unity} degrees reads {margin} degrees")
-    assert loop_post.phase_margin(-3.0, 30.0, unity) == pytest.approx(margin)
+@pytest.mark.parametrize("unity", [-181.0, 5.0, 0.0])
+def test_margin_outside_0_to_180_gives_none(unity):
+    print(f"a crossing at {unity} degrees gives a margin outside 0 to 180, so no figure")
+    with pytest.raises(MeasureError):
+        loop_post.phase_margin(-3.0, 30.0, unity)
 
 
 def test_wrapped_angles():

@@ -38,7 +38,7 @@ Every row of the specification is met at every locked corner, and `signoff run s
 | Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.901 / 0.078 ns | | | stock flow | flow |
 | Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −8.96 dBm (unmet) | | | extracted array | iip3 |
 
-signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. A fourth planted fault, a loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch), is planted in signoff/alpmix.toml too: the loop bench then reads the differential loop as positive feedback at 100 kHz and prints its margin negative (−118.3, −121.6 and −112.6 degrees at typical, slow and fast), where the deck alone would read about 240 degrees, and `signoff run --only faults` on a configuration with the loop bench, the tia_stability row and this fault alone counted it caught. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. A loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch) is planted by tests/test_loop_sign.py, which runs the loop bench on a patched copy and finds no differential margin, where the deck alone would read about 240 degrees. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
 
 ## Getting started
 
@@ -65,7 +65,7 @@ Each transient bench runs ngspice on one thread with the KLU solver. The CPU tim
 | leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, each path's code moved from 16 to 31 in turn, the model's code search over codes 16 to 31 with the measured steps, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, each path's LSB, codes | 227 to 304 s a sample, 62 to 91 s of it in the step windows |
 | model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 26 to 31 s |
 | iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset, at −36 and then −30 dBm, and a −80 dBm pilot at −4 MHz, 400 ns a level, the lower level at reltol 5e-4 | IM3 at both levels (input-referred), slope, pilot image, floor, out-of-band IIP3 | 1159 s at typical (675 s at −36 dBm, 483 s at −30 dBm) |
-| loop | TIA and bias, AC loop gains with the loops broken | phase of each loop gain at 100 kHz and at unity, DM and CM phase margins (negative for a loop with positive feedback at 100 kHz or a margin outside 0 to 180 degrees) | 5 to 11 s |
+| loop | TIA and bias, AC loop gains with the loops broken | phase of each loop gain at 100 kHz and at unity, DM and CM phase margins, none for a loop with positive feedback at 100 kHz or a margin outside 0 to 180 degrees | 5 to 11 s |
 | seq | The sequencer's self-checking Icarus bench and reset test, and its synthesised netlist | failures, reset unknowns | 1 s |
 | flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 127 s |
 | tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 3 to 6 s |
