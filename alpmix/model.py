@@ -31,21 +31,26 @@ def _not_negative(**values):
             raise ValueError(f"{name} = {value!r} is not a number of at least zero")
 
 
-def noise_terms(ra, rsw, rfb, vn, temp, c_node=0.0, f_if=2e6):
+def noise_terms(ra, rsw, rfb, vn, temp, c_node=0.0, f_if=2e6, r_lift=math.inf):
     """Excess noise factor of each source, an estimate; vn is the input noise density of one path.
 
-    The amplifier sees 4 (Ra + Rsw) through the mixer beside RFB and the node capacitance, so its
-    bracket uses that admittance. The switch noise folded from the LO harmonics is at T, like the rest of it.
+    The amplifier sees 4 (Ra + Rsw) through the mixer beside RFB, the lift resistor from the node to
+    ground and the node capacitance, so its bracket uses that admittance. The lift resistor's noise
+    current enters the node as RFB's does. The switch noise folded from the LO harmonics is at T,
+    like the rest of it.
     """
     _positive(ra=ra, rfb=rfb, temp=temp, f_if=f_if)
+    if not (isinstance(r_lift, (int, float)) and r_lift > 0 and not math.isnan(r_lift)):
+        raise ValueError(f"r_lift = {r_lift!r} is not a positive number or infinity")
     _not_negative(rsw=rsw, vn=vn, c_node=c_node)
     ratio = temp / T0
     seen = PATH_COUNT * (ra + rsw)
-    bracket = abs(1 + seen * (1 / rfb + 2j * math.pi * f_if * c_node)) ** 2
+    bracket = abs(1 + seen * (1 / rfb + 1 / r_lift + 2j * math.pi * f_if * c_node)) ** 2
     return {
         "switch": ratio * rsw / ra,
         "harmonic": (ra + ratio * rsw) / (HARMONIC_SHUNT * ra),
         "feedback": ratio * K_FEEDBACK * (ra + rsw) ** 2 / (ra * rfb),
+        "lift": ratio * K_FEEDBACK * (ra + rsw) ** 2 / (ra * r_lift),
         "amplifier": K_AMPLIFIER * vn ** 2 / (4 * BOLTZMANN * T0 * ra) * bracket,
     }
 

@@ -1,5 +1,8 @@
 alpmix TIA loop gain, differential and common mode
 .option num_threads=1
+* With the reset released the precharge divider floats between two open switches, and at
+* ss, 1.32 V, -40 C the operating point found no solution without a path to ground there.
+.option rshunt=1e12
 
 * supply and controls, TIAs biased with rst low
 vdd vdd 0 {vdd}
@@ -58,13 +61,13 @@ ac dec 40 100k 3g
 let zio = v(bb_ip)-v(bb_in)
 let zoo = v(out_ip)-v(out_in)
 
-* The reference sees the output common mode through the CMFB, so T = H/(1-H).
+* The CMFB compares its sensed input with the reference, so T = H/(1-H) with H taken at that input.
 echo "loop: common-mode reference injection"
 alter iout_p acmag=0
 alter iout_n acmag=0
 alter vinject acmag=1
 ac dec 40 100k 3g
-let hcm = (v(out_ip)+v(out_in))/2/v(vref)
+let hcm = v(xtia_i.cms)/v(vref)
 
 let det = ac1.zii*ac2.zoo - ac2.zio*ac1.zoi
 let yii = ac2.zoo/det

@@ -21,8 +21,9 @@ DELTA = 20e-3
 F_NOISE = 2e6
 F_IF = 4e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-TIA_FIGURES = ("tail_ma", "input_cm_v", "rfb_ohm", "a0", "amp_pole_hz", "vn_diff_nv", "znode_re_ohm",
-               "znode_im_ohm", "a_if_re", "a_if_im", "c_lo_pf")
+DC_FIGURES = tuple(f"dc_{name}_{step}" for step in (0, 1) for name in ("across", "node", "current"))
+TIA_FIGURES = ("tail_ma", "input_cm_v", "a0", "amp_pole_hz", "vn_diff_nv", "znode_re_ohm",
+               "znode_im_ohm", "a_if_re", "a_if_im", "c_lo_pf") + DC_FIGURES
 RF_FIGURES = tuple(f"{name}_{part}" for name in ("y11", "y12", "y21", "y22") for part in ("re", "im"))
 SWITCHES = (("ip", "ph0"), ("qn", "ph1"), ("in", "ph2"), ("qp", "ph3"))
 
@@ -73,24 +74,47 @@ def switch_figures(data, delta=DELTA, t_end=T_END, periods=PERIODS, f_lo=F_LO):
     return figures
 
 
-def tia_parameters(values):
-    """RFB, CFB, the node capacitance and the gain at the IF from the TIA's figures.
+def input_resistances(values):
+    """RFB and the lift resistor of one input from its DC current at two differential steps.
 
-    The node admittance at the IF is (1 + A)(1/RFB + jw CFB) + jw Cin. With RFB from the DC
-    step and A from the same AC run, its real and imaginary parts give CFB and Cin.
+    The input's only DC paths are RFB, across which the step puts v_across, and the lift resistor
+    to ground, across which it puts v_node, so each step gives i = v_across / RFB + v_node / Rlift.
+    """
+    rows = [(values[f"dc_across_{step}"], values[f"dc_node_{step}"]) for step in (0, 1)]
+    currents = [values[f"dc_current_{step}"] for step in (0, 1)]
+    det = rows[0][0] * rows[1][1] - rows[1][0] * rows[0][1]
+    scale = max(abs(value) for row in rows for value in row) ** 2
+    if not abs(det) > 1e-9 * scale:
+        raise measure.MeasureError("the two DC steps do not tell RFB from the lift resistor")
+    g_feedback = (currents[0] * rows[1][1] - currents[1] * rows[0][1]) / det
+    g_lift = (rows[0][0] * currents[1] - rows[1][0] * currents[0]) / det
+    if not (g_feedback > 0 and g_lift > 0):
+        raise measure.MeasureError(f"RFB {_ohms(g_feedback)} and the lift resistor {_ohms(g_lift)} must both be positive")
+    return 1 / g_feedback, 1 / g_lift
+
+
+def _ohms(conductance):
+    return f"{1 / conductance:.4g} ohm" if conductance else "open"
+
+
+def tia_parameters(values):
+    """RFB, the lift resistor, CFB, the node capacitance and the gain at the IF from the TIA's figures.
+
+    The node admittance at the IF is (1 + A)(1/RFB + jw CFB) + 1/Rlift + jw Cin. With RFB and Rlift
+    from the DC steps and A from the same AC run, its real and imaginary parts give CFB and Cin.
     """
     omega = 2 * math.pi * F_IF
     a_if = complex(values["a_if_re"], values["a_if_im"])
     z_node = complex(values["znode_re_ohm"], values["znode_im_ohm"])
-    rfb = values["rfb_ohm"]
+    rfb, r_lift = input_resistances(values)
     if abs(a_if.imag) < 1e-3 * abs(a_if):
         raise measure.MeasureError("the TIA's gain at the IF has no phase, so CFB can't be split from Cin")
-    rest = (1 / z_node - (1 + a_if) / rfb) / (1j * omega)
+    rest = (1 / z_node - (1 + a_if) / rfb - 1 / r_lift) / (1j * omega)
     cfb = rest.imag / a_if.imag
     c_in = rest.real - cfb * (1 + a_if.real)
     if not (cfb > 0 and c_in > 0):
         raise measure.MeasureError(f"CFB {cfb * 1e12:.3g} pF and Cin {c_in * 1e12:.3g} pF must both be positive")
-    return {"rfb_ohm": rfb, "cfb_pf": cfb * 1e12, "cin_pf": c_in * 1e12, "a0": values["a0"],
+    return {"rfb_ohm": rfb, "rlift_ohm": r_lift, "cfb_pf": cfb * 1e12, "cin_pf": c_in * 1e12, "a0": values["a0"],
             "pole_mhz": values["amp_pole_hz"] / 1e6, "a_if": a_if, "z_node": z_node,
             "zbb": model.parallel(z_node, -1 / (1j * omega * c_in)),
             "c_lo_pf": values["c_lo_pf"], "vn_diff_nv": values["vn_diff_nv"]}
@@ -121,7 +145,7 @@ def estimates(switch, tia, temp):
     """Noise terms, noise figure and conversion gain of the model, all estimates."""
     vn = tia["vn_diff_nv"] * 1e-9 / math.sqrt(2)
     terms = model.noise_terms(RA, switch["rsw_ohm"], tia["rfb_ohm"], vn, temp,
-                              c_node=tia["cin_pf"] * 1e-12, f_if=F_NOISE)
+                              c_node=tia["cin_pf"] * 1e-12, f_if=F_NOISE, r_lift=tia["rlift_ohm"])
     gain = model.front_end(RA, switch["rsw_ohm"], min(switch["window"], 0.25), tia["z_node"], tia["a_if"],
                            c_node=tia["c_lo_pf"] * 1e-12, port=tia["port"], f_if=F_IF)
     return terms, gain
@@ -143,7 +167,7 @@ def main():
         print("estimates of the four-path model, fed by block runs at this corner")
         for name, value in switch.items():
             print(f"{name} = {value:.4f}")
-        for name in ("rfb_ohm", "cfb_pf", "cin_pf", "c_lo_pf", "a0", "pole_mhz", "vn_diff_nv"):
+        for name in ("rfb_ohm", "rlift_ohm", "cfb_pf", "cin_pf", "c_lo_pf", "a0", "pole_mhz", "vn_diff_nv"):
             print(f"{name} = {tia[name]:.4f}")
         print(f"zbb_re_ohm = {tia['zbb'].real:.4f}")
         print(f"zbb_im_ohm = {tia['zbb'].imag:.4f}")

@@ -53,17 +53,25 @@ let input_cm_v = (v(bb_ip)+v(bb_in))/2
 echo "tail_ma = $&tail_ma"
 echo "input_cm_v = $&input_cm_v"
 
-* RFB from the change of the feedback current with a small differential step
-echo "model_tia: feedback resistance"
+* Feedback current at two differential DC steps, for RFB and the lift resistor
+* The inputs' only DC paths are RFB to the opposite output and the lift resistor to vss.
+echo "model_tia: feedback and lift resistance"
 dc vd -2m 2m 4m
 let across = v(bb_ip)-v(out_in)
-let rfb_ohm = -1
-let rfb_ohm = (across[1]-across[0])/(i(vap)[1]-i(vap)[0])
-if rfb_ohm < 100
-  echo "model_tia: error, no feedback current measured"
-  quit 1
-end
-echo "rfb_ohm = $&rfb_ohm"
+let node = v(bb_ip)
+let current = i(vap)
+let dc_across_0 = across[0]
+let dc_node_0 = node[0]
+let dc_current_0 = current[0]
+let dc_across_1 = across[1]
+let dc_node_1 = node[1]
+let dc_current_1 = current[1]
+echo "dc_across_0 = $&dc_across_0"
+echo "dc_node_0 = $&dc_node_0"
+echo "dc_current_0 = $&dc_current_0"
+echo "dc_across_1 = $&dc_across_1"
+echo "dc_node_1 = $&dc_node_1"
+echo "dc_current_1 = $&dc_current_1"
 
 * Open-loop gain and dominant pole, with sentinels because a failed meas keeps its old value
 echo "model_tia: open-loop gain"
@@ -87,7 +95,8 @@ echo "a0 = $&a0"
 echo "amp_pole_hz = $&pole_hz"
 
 * Input noise at 2 MHz, less the drive and the feedback resistors
-* The model counts RFB in its own term, so its share in the loaded output is taken out here.
+* The model counts RFB and the lift resistors in their own terms, so their share in the loaded
+* output is taken out here.
 echo "model_tia: noise at 2 MHz"
 noise v(out_ip,out_in) vd dec 10 2e6 2e7 1
 setplot noise1
@@ -95,11 +104,16 @@ let total = onoise_spectrum[0]^2
 let gain2 = total/inoise_spectrum[0]^2
 let source = onoise_rsp_thermal[0]^2+onoise_rsn_thermal[0]^2
 let feedback = onoise_n.xtia_i.xrfbp.nr1[0]^2+onoise_n.xtia_i.xrfbn.nr1[0]^2
+let lift = onoise_n.xtia_i.xrlp.nr1[0]^2+onoise_n.xtia_i.xrln.nr1[0]^2
 if feedback <= 0
   echo "model_tia: error, the rsil feedback resistor makes no noise"
   quit 1
 end
-let vn_diff_nv = sqrt((total-source-feedback)/gain2)*1e9
+if lift <= 0
+  echo "model_tia: error, the rsil lift resistor makes no noise"
+  quit 1
+end
+let vn_diff_nv = sqrt((total-source-feedback-lift)/gain2)*1e9
 echo "vn_diff_nv = $&vn_diff_nv"
 
 * Node impedance and closed-loop gain at the IF and at the LO

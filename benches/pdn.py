@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from alpmix import edges, measure, runlog  # noqa: E402
 from alpmix.decks import simulate  # noqa: E402
 
-T_SLEEP = 210e-9
+T_SLEEP = 260e-9
 SETTLE_REL = 0.01
 SETTLE_ABS = 10e-9
 SHUTDOWN_LIMIT = 100e-6

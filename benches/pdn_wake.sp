@@ -4,13 +4,13 @@ Alpmix power-down bench, waking copy
 * KLU solves the whole receiver about a tenth faster than the default solver
 .option num_threads=1 klu
 
-* Wake at 5 ns and sleep again at 210 ns
-ven en 0 pwl(0 0 5n 0 5.05n {vdd} 210n {vdd} 210.05n 0)
+* Wake at 5 ns and sleep again at 260 ns, after ready at every corner
+ven en 0 pwl(0 0 5n 0 5.05n {vdd} 260n {vdd} 260.05n 0)
 rrf rf 0 50
 
 .control
 save v(ready) v(vdd) i(vmeas_lo) i(vmeas_tia) i(vmeas_bias) i(vmeas_logic) i(vmeas_ibias)
-tran 50p 240n
+tran 50p 290n
 rusage time
 let ready = v(ready)
 let supply = v(vdd)

@@ -56,6 +56,16 @@ end
 set tail_i = $&tail_i_ma
 set tail_q = $&tail_q_ma
 
+* Vds - Vdsat of the I TIA's signal path, sink, trim and CMFB amplifier, diodes left out
+foreach dev xnop xnon xnfx xnct xnco
+  let margin = @n.xtia_i.{$dev}.nsg13_lv_nmos[vsat]*1e3
+  echo "margin_{$dev}_mv = $&margin"
+end
+foreach dev xptail xpinp xpinn xpop xpon xpct1 xpct2 xpcs xpcr
+  let margin = @n.xtia_i.{$dev}.nsg13_lv_pmos[vsat]*1e3
+  echo "margin_{$dev}_mv = $&margin"
+end
+
 * Open-loop gain and dominant pole, with sentinels because a failed meas keeps its old value
 echo "tianoise: open-loop gain"
 ac dec 40 100k 1g
@@ -103,37 +113,37 @@ end
 foreach dev xrla xrlb
   let loads = loads+onoise_n.xtia_i.{$dev}.nr1[0]^2
 end
-foreach dev xpocp xpocn xpop xpon xpkp xpkn
+foreach dev xpocp xpocn xpop xpon
   let second = second+onoise_n.xtia_i.{$dev}.nsg13_lv_pmos[0]^2
 end
 foreach dev xnop xnon
   let second = second+onoise_n.xtia_i.{$dev}.nsg13_lv_nmos[0]^2
 end
-foreach dev xry xrkp xrkn xrd xrzp xrzn
+foreach dev xry xrd xrzp xrzn
   let second = second+onoise_n.xtia_i.{$dev}.nr1[0]^2
 end
-foreach dev xpctc xpct1 xpct2 xpcs xpcr xpgb xpgbc xpgbo
+foreach dev xpctc xpct1 xpct2 xpcs xpcr xpgbc xpgbo
   let cmfb = cmfb+onoise_n.xtia_i.{$dev}.nsg13_lv_pmos[0]^2
 end
-foreach dev xnct xncma xncmb xncd xnco xngp xngb xngr1 xngr2 xngr3
+foreach dev xnct xncd xnco xngp xngb xngr2 xngr3
   let cmfb = cmfb+onoise_n.xtia_i.{$dev}.nsg13_lv_nmos[0]^2
 end
-foreach dev xrsp xrsn xrdeg xrcz
+foreach dev xrsp xrsn xrsd1 xrsd2 xrdeg xrcz xrgb
   let cmfb = cmfb+onoise_n.xtia_i.{$dev}.nr1[0]^2
 end
-foreach dev xrfbp xrfbn
+foreach dev xrfbp xrfbn xrlp xrln
   let feedback = feedback+onoise_n.xtia_i.{$dev}.nr1[0]^2
 end
 foreach dev xpref xprefc xppark xpinv xpfs1 xpfs2 xpfsd xptailc xptail
   let rest = rest+onoise_n.xtia_i.{$dev}.nsg13_lv_pmos[0]^2
 end
-foreach dev xninv xnrip xnrin xnrop xnron
+foreach dev xninv xnrip xnrin
   let rest = rest+onoise_n.xtia_i.{$dev}.nsg13_lv_nmos[0]^2
 end
 foreach dev xpen1 xpen2 xpon xppr1 xppr2 xppi xpisw xpdq xpdp
   let rest = rest+onoise_n.xbias.{$dev}.nsg13_lv_pmos[0]^2
 end
-foreach dev xnen1 xnen2 xnon xnpr1 xnpr2 xnpi xnisw xnrpd xnreft xnref xnrefc xnmit xnmi xnmic xnmqt xnmq xnmqc xnfit xnfi xnfic xnfqt xnfq xnfqc xndq xndp
+foreach dev xnen1 xnen2 xnon xnpr1 xnpr2 xnpi xnisw xnrpd xnvp xnreft xnref xnrefc xnmit xnmi xnmic xnmqt xnmq xnmqc xnfit xnfi xnfic xnfqt xnfq xnfqc xndq xndp
   let rest = rest+onoise_n.xbias.{$dev}.nsg13_lv_nmos[0]^2
 end
 foreach dev xrq1 xrq2 xrq3 xrq4 xrp1 xrp2 xrp3 xrp4
@@ -142,21 +152,21 @@ end
 
 * Flicker of each MOS is its total less the thermal and shot parts, because the
 * model names both of its flicker sources alike
-foreach dev xpref xprefc xppark xpinv xpfs1 xpfs2 xpfsd xptailc xptail xpinp xpinn xpsua xpsub xprra xprrb xpocp xpocn xpop xpon xpkp xpkn xpctc xpct1 xpct2 xpcs xpcr xpgb xpgbc xpgbo
+foreach dev xpref xprefc xppark xpinv xpfs1 xpfs2 xpfsd xptailc xptail xpinp xpinn xpsua xpsub xprra xprrb xpocp xpocn xpop xpon xpctc xpct1 xpct2 xpcs xpcr xpgbc xpgbo
   let part = 0
   foreach src idid ididedge igig igs igd ibs ibd rbulk rdrain rgate rjund rjuns rsource rwell
     let part = part+onoise_n.xtia_i.{$dev}.nsg13_lv_pmos_{$src}[0]^2
   end
   let flicker = flicker+onoise_n.xtia_i.{$dev}.nsg13_lv_pmos[0]^2-part
 end
-foreach dev xninv xnca xncb xnfr xnfp xnfx xnct xnop xnon xncma xncmb xncd xnco xngp xngb xngr1 xngr2 xngr3 xnrip xnrin xnrop xnron
+foreach dev xninv xnca xncb xnfr xnfp xnfx xnct xnop xnon xncd xnco xngp xngb xngr2 xngr3 xnrip xnrin
   let part = 0
   foreach src idid ididedge igig igs igd ibs ibd rbulk rdrain rgate rjund rjuns rsource rwell
     let part = part+onoise_n.xtia_i.{$dev}.nsg13_lv_nmos_{$src}[0]^2
   end
   let flicker = flicker+onoise_n.xtia_i.{$dev}.nsg13_lv_nmos[0]^2-part
 end
-foreach dev xrla xrlb xry xrkp xrkn xrsp xrsn xrdeg xrcz xrd xrzp xrzn xrfbp xrfbn
+foreach dev xrla xrlb xry xrsp xrsn xrsd1 xrsd2 xrdeg xrcz xrgb xrd xrzp xrzn xrfbp xrfbn xrlp xrln
   let flicker = flicker+v("onoise_n.xtia_i.{$dev}.nr1_body 1/f noise")[0]^2
 end
 

@@ -14,7 +14,9 @@ rrf rf 0 50
 save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(ready) i(vsup) v(vdd)
 + v(xdut.xanalog.ph0) v(xdut.xanalog.ph1) v(xdut.xanalog.ph2) v(xdut.xanalog.ph3)
 + v(xdut.xanalog.bb_ip) v(xdut.xanalog.bb_in) v(xdut.xanalog.bb_qp) v(xdut.xanalog.bb_qn) v(xdut.xanalog.vref)
-tran 50p 300n
+* 350 ns, so that ready (near 240 ns after the start) and the 50 ns of flat tail after the slowest
+* corner's settling (near 225 ns, ss at 1.32 V and 105 C) both fall inside the run
+tran 50p 350n
 rusage time
 let out_cm = (v(out_ip) + v(out_in) + v(out_qp) + v(out_qn)) / 4
 let in_cm = (v(xdut.xanalog.bb_ip) + v(xdut.xanalog.bb_in) + v(xdut.xanalog.bb_qp) + v(xdut.xanalog.bb_qn)) / 4

@@ -31,7 +31,7 @@ lo                                                        input      867.84 MHz 
 en                                                        input      High to operate. Low resets the sequencer at once and turns every bias off
 ibias                                                     input      20 uA reference current into the pin, interrupted in power-down
 code_ip4..0, code_qn4..0, code_in4..0, code_qp4..0        input      Static DAC codes of the four switches, binary, mid-scale 16
-out_ip, out_in, out_qp, out_qn                            output     Differential I and Q baseband, each specified into 2 pF
+out_ip, out_in, out_qp, out_qn                            output     Differential I and Q baseband at a common mode of vdd/2, each specified into 2 pF
 ready                                                     output     High once the outputs have settled after en rose
 ========================================================  =========  ==========================================================================
 
@@ -67,10 +67,10 @@ Event                           Count  Time
 Bias released (``bias_en``)     1      2 ns
 LO drivers released             32     74 ns
 TIA reset released              36     83 ns
-``ready`` raised                80     184 ns
+``ready`` raised                98     226 ns
 ==============================  =====  =======
 
-While the TIA reset is asserted, the TIA inputs and outputs and the RF node are held at VCM (a quarter of vdd) by a low-resistance precharge, so the release leaves only a small common-mode step for the common-mode loops. Read the outputs once ``ready`` is high. The wake-up time in the results table runs from ``en`` to the moment when the output common mode is within 5 mV and the supply current within 2 % of their final values.
+While the TIA reset is asserted, the TIA inputs and the RF node are held at VCM (a quarter of vdd) by a low-resistance precharge, and the common-mode loops run through the reset, so at the release the outputs are within a few tens of millivolts of their common mode of vdd/2. The last of that settles through the CMFB's lag network, slowest at ss with 1.32 V and 105 C, and ``ready`` rises after it at every corner of the range. Read the outputs once ``ready`` is high. The wake-up time in the results table runs from ``en`` to the moment when the output common mode is within 5 mV and the supply current within 2 % of their final values.
 
 .. image:: plot_wake.png
 

@@ -222,7 +222,7 @@ The second release's runs and the third release's model and benches were read ag
 Review of the plan for the fourth release
 -----------------------------------------
 
-The plan was revised for the fourth and fifth releases, and one reviewer who had no part in the revision read the specification and the revised plan and worked cases by hand, with no simulation. The two findings below concern the benches.
+The plan was revised for the fourth and fifth releases, and one reviewer who had no part in the revision read the specification and the revised plan and worked cases by hand, with no simulation. Findings 33 and 34 below concern the benches, and 35 was shown by the tone bench at 1.08 V and 105 C, which no locked corner covers.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +243,8 @@ The plan was revised for the fourth and fifth releases, and one reviewer who had
      - Blocks the 150-minute limit
      - The tone bench wakes the core by sources, without the co-simulated sequencer, and runs 460 ns at a truncation tolerance of 3. The wake and pdn benches keep the sequencer.
      - The CPU of each bench in its log (``ngspice_s``, ``cpu_s``), and the user time of the CI run.
+   * - 35
+     - Output stage at vdd/4 in triode at 1.08 V, 105 C; S11 −7.70 dB at ss.
+     - Blocks s11
+     - Outputs at vdd/2 via RFB twins to vss; precharge fed through rsil; ready at count 98.
+     - ``make crossed`` rows at 1.08 V, 105 C.

@@ -188,3 +188,24 @@ Planted loop fault counted as an error
 
 Image rejection lost to the truncation tolerance
    Woken by sources, with no XSPICE device in the deck, the tone bench ran at ngspice's truncation tolerance of 7 and read an IRR of 47.2, 35.8 and 48.0 dB at typical, slow and fast, against 80.9, 58.1 and 56.6 dB in the third release's runs through the sequencer, whose XSPICE devices had cut the tolerance to 1. The same decks rerun at typical and slow with trtol 1 read 71.2 and 55.1 dB, and S11 moved from −13.18 to −13.15 dB and from −14.49 to −14.23 dB. At trtol 3 the slow corner read 53.6 and −14.23 dB, with 1.4 times the time points of 7 against 2.2 times at 1, so the tone deck sets trtol to 3.
+
+TIA output stage in triode hot at the low supply
+   With the outputs at vdd/4 the output NMOS had 0.20 V across it at ss, 1.08 V, 105 C against a Vdsat of 0.23 V, and its Vds − Vdsat read −24 mV there, −13 mV at tt and +1 mV at ff. A0 fell, Zbb at 4 MHz rose to 516 − j121 ohm at ss, and the tone bench read S11 of −7.70, −8.41 and −8.84 dB at ss, tt and ff at 1.08 V and 105 C. Each input now sinks its common mode to vss through a twin of RFB, so the outputs sit at vdd/2 with the inputs still at vdd/4, the CMFB senses half the output common mode against vref, and the output cascode is gone, because its gate followed the outputs and would have starved the sources. The output stage keeps 226 mV or more, and S11 reads −10.0, −10.3 and −10.2 dB there.
+
+Output hold at mid-rail dragging the precharge
+   A first cut held the lifted outputs at vdd/2 in reset through transmission gates on a tap of the precharge divider. The output stage, unbalanced by the trim's precharge, pulled about 0.2 mA through the gates, the divider sagged, and the inputs ended the reset 50 to 60 mV under vcm. Their common mode then relaxed through RFB and the lift resistors (about 135 ns), and the output common mode settled at 220 to 270 ns in the tone bench's wake-up. The outputs are now free in reset and the CMFB senses them throughout, with only the lag capacitor precharged, and the precharge divider is half its former resistance, so the inputs reach vcm within a few millivolts before the release.
+
+Trim starved after the first stage was lifted
+   Raising the common-source resistor to 260 ohm lifted vx by 0.12 V, the sink's current rose by a sixth through its channel-length modulation, and it took the whole pair current, so the trim carried nothing and the CMFB sat at its rail with the outputs at 0.85 V. The resistor is 100 ohm, the sink and its replica are twice as wide at the same ratio, and the trim is four times as wide, which leaves it 75 to 190 uA over the range.
+
+Input pair squeezed by a higher first-stage common mode
+   A 215 ohm common-source resistor gave the sink 79 mV or more at 1.08 V and 105 C but put the input pair 52 mV into triode at ss, 1.08 V, 105 C, where A0 fell to 21.6 dB. The first stage's window there is set by the pair above and the sink below, and da moves with the NMOS threshold while the pair's limit moves with the PMOS threshold and vdd/4. At 100 ohm the pair keeps 49 mV at ss, and the sink is at most 10 mV into triode, at the fast corner, where it had been 15 mV.
+
+Output common mode following the lag capacitor
+   After the release the output common mode follows the CMFB's lag capacitor, whose precharge misses the trim's gate voltage, through the lag resistor with a time constant near 50 ns. A 6 kohm degeneration halved that error, but the common-mode loop kept only 46 degrees at ff, 1.32 V, −40 C, so the degeneration is 9 kohm and the precharge diode is the trim's own unit finger. Fed with a mirrored 0.2 mA, that diode missed the gate by −21 to +28 mV over the range, most at 105 C and 1.08 V, where the trim needs the least current, and in the wake bench through the sequencer, run for 420 ns, the outputs settled 244 ns after enable at ss, 1.08 V, 105 C and 213 ns at tt there, after ready at count 80 (about 200 ns). Signal-path changes did not cure it: a trim carrying a quarter of the sink current narrowed the loop's crossover spread but raised the output error per millivolt of miss from about 1.6 to 3.5 mV, and a Miller capacitor from the trim gate to vx, with no precharge, left up to 73 mV of output error at the release. The diode is now fed from vdd through 4.9 kohm of rsil, whose current falls with the supply and rises in resistance with temperature, which leaves a miss of −18 to +15 mV; the outputs settle 125 to 219 ns after enable at the eight corners run, the latest at ss, 1.32 V, 105 C, and the sequencer raises ready at count 98.
+
+Loop bench without an operating point at ss, 1.32 V, −40 C
+   The loop bench holds the TIAs awake with the reset released, so the precharge divider floats between two open switches, and at ss, 1.32 V, −40 C every operating-point method failed and ngspice fell back to a transient one, which the bench refuses. The base tree did the same. The deck sets rshunt to 1e12 ohm, which gives every node a path to ground and leaves both margins unchanged to 0.001 degree at typical, slow, fast, ss, 1.08 V, 105 C and ff, 1.32 V, −40 C.
+
+RFB read with the lift resistor beside it
+   The model read RFB from the change of the input current with a differential DC step. The lift resistor carries part of that current, so RFB read 5666 ohm against 5941 and the split of CFB from Cin went wrong. The model bench now solves two DC steps for RFB and the lift resistor together, and the noise equation counts the lift resistor's noise current as it counts RFB's.

@@ -34,8 +34,9 @@ The noise factor is
 
    F = 1 + \frac{T}{T_0}\frac{R_{sw}}{R_a} + \frac{R_a + (T/T_0) R_{sw}}{4.28\,R_a}
        + \frac{T}{T_0} k_R \frac{(R_a + R_{sw})^2}{R_a R_{FB}}
+       + \frac{T}{T_0} k_R \frac{(R_a + R_{sw})^2}{R_a R_{L}}
        + k_A \frac{\overline{v_n^2}}{4 k T_0 R_a}
-         \left| 1 + 4 (R_a + R_{sw}) \left(\frac{1}{R_{FB}} + j\omega C_{bb}\right) \right|^2
+         \left| 1 + 4 (R_a + R_{sw}) \left(\frac{1}{R_{FB}} + \frac{1}{R_L} + j\omega C_{bb}\right) \right|^2
 
 with kR = 4/0.811 = π²/2 = 4.93 and kA = 1/(4 · 0.811) = π²/32 = 0.308. Its terms come about as
 follows.
@@ -54,9 +55,14 @@ Feedback resistor
    source's current, whose fundamental part has the power 4kT0 Ra · 0.811 / (4 (Ra + Rsw)²). Their
    ratio gives kR = 4/0.811.
 
+Lift resistor
+   Each baseband node also has the lift resistor RL to vss, which holds the TIA outputs above its
+   inputs. Its noise current 4kT/RL enters the node just as RFB's does, so its term has the same
+   form with RL in place of RFB.
+
 Amplifier
    vn² is the input noise density of one path, half the differential input noise power of a TIA.
-   Referred to the baseband node it becomes the current vn (1/(4 (Ra + Rsw)) + 1/RFB + jωCbb),
+   Referred to the baseband node it becomes the current vn (1/(4 (Ra + Rsw)) + 1/RFB + 1/RL + jωCbb),
    which gives kA = 1/(4 · 0.811) and a squared bracket. The bracket carries the baseband source
    resistance 4 (Ra + Rsw), so its constant is the path count and not kR. The reference paper's
    printed form has lost the square.
@@ -67,7 +73,9 @@ up to 0.8 dB low.
 The tests hold the equation against a brute-force calculation of a windowed four-path mixer
 (``tests/fourpath.py``): the exact periodic steady state of the switched network, with the output
 noise summed over every sideband n·f_LO ± 2 MHz. The network has rectangular 25% windows, 15 pF
-and CFB on each baseband node, and single-pole TIAs with RFB fed back across the pair.
+and CFB on each baseband node, and single-pole TIAs with RFB fed back across the pair. With a lift
+resistor of 6 kohm beside an RFB of 6 kohm, the equation stays within 0.06 dB of the brute force over
+Rsw of 0 to 13 ohm and −40 to 105 C, and the lift term matches the brute force's own share of it.
 
 .. list-table:: Equation against the brute-force calculation (``pytest tests/test_model.py``)
    :header-rows: 1
@@ -143,18 +151,19 @@ wrote. At each corner it takes:
      - Each switch has 20 mV across it between held nodes. Rsw is read in the middle third of each
        pulse, and the window is the mean conductance over three LO periods against it, so the
        gate coupling, which nets to zero over whole periods, drops out.
-   * - RFB
+   * - RFB, RL
      - ``model_tia.sp``, one TIA with the bias block
-     - Change of the feedback current with a ±2 mV differential DC step
+     - Input current at two differential DC steps of ±2 mV, each of which gives the current through
+       RFB (the step across it) and through RL (the input's own voltage), solved for both
    * - A0, pole
      - same
      - Open-loop AC from a 2 ohm source
    * - vn
      - same
-     - ``.noise`` at 2 MHz, less the source and the feedback resistors
+     - ``.noise`` at 2 MHz, less the source, the feedback and the lift resistors
    * - Cbb, CFB, A at the IF
      - same
-     - Node impedance and closed-loop gain at 4 MHz from a test current; with RFB they give CFB and Cbb
+     - Node impedance and closed-loop gain at 4 MHz from a test current; with RFB and RL they give CFB and Cbb
    * - Node capacitance at the LO
      - same
      - Node impedance at 433.92 MHz

@@ -125,7 +125,7 @@ def gain_curve(switch, tia, offsets):
     for f_if in offsets:
         a_if = model.amplifier_gain(f_if, tia["a0"], [tia["pole_mhz"] * 1e6])
         omega = 2 * math.pi * f_if
-        admittance = (1 + a_if) * (1 / tia["rfb_ohm"] + 1j * omega * tia["cfb_pf"] * 1e-12)
+        admittance = (1 + a_if) * (1 / tia["rfb_ohm"] + 1j * omega * tia["cfb_pf"] * 1e-12) + 1 / tia["rlift_ohm"]
         z_node = 1 / (admittance + 1j * omega * tia["cin_pf"] * 1e-12)
         result = model.front_end(model_bench.RA, switch["rsw_ohm"], min(switch["window"], 0.25), z_node, a_if,
                                  c_node=tia["c_lo_pf"] * 1e-12, port=tia["port"], f_if=f_if)
@@ -201,7 +201,7 @@ def plot_leakage(run, label, path):
 
 def plot_noise(run, label, path):
     """Noise figure and its terms at each corner."""
-    terms = ("switch", "harmonic", "feedback", "amplifier")
+    terms = ("switch", "harmonic", "feedback", "lift", "amplifier")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     bottom = np.zeros(len(CORNERS))
     nf = []

@@ -86,7 +86,7 @@ module alpmix_sequencer_reset_tb;
 
         // Wake the running copy and sample every cycle
         #0.3 en_running = 1'b1;
-        repeat (90) begin
+        repeat (110) begin  // more than READY_COUNT and the two synchroniser stages
             @(negedge clk_running);
             sample("waking", outputs_running, 4'bxxxx);
         end

@@ -8,7 +8,7 @@ module alpmix_sequencer_tb;
     localparam int BIAS_COUNT = 1;
     localparam int DRIVE_COUNT = 32;
     localparam int RESET_COUNT = 36;
-    localparam int READY_COUNT = 80;
+    localparam int READY_COUNT = 98;
     localparam int ACTIVE_EDGES = STAGES + READY_COUNT;
     localparam logic [3:0] ASLEEP = 4'b0010;
     localparam logic [3:0] AWAKE = 4'b1101;

@@ -59,15 +59,16 @@ xrq2 dq1 dq2 vss rppd w=1u l=13.8u                                 ; 3.75 kohm u
 xrq3 dq2 vref vss rppd w=1u l=13.8u                                ; 3.75 kohm unit
 xrq4 vref dqb vss rppd w=1u l=13.8u                                ; 3.75 kohm unit
 xndq dqb on vss vss sg13_lv_nmos w=2u l=0.13u ng=1                 ; switch
-xcvref vref vss cap_cmim w=52u l=52u                               ; 4 pF, filters the CMFB reference
+xcvref vref vss cap_cmim w=25.8u l=25.8u                             ; 1 pF, filters the CMFB reference
+xnvp vref onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1               ; parks vref low, so that it rises by vdd/4 at wake and not falls from a floating level
 
-* Reset precharge, 120 ohm source for the 108 pF of the front end
-xpdp dpt preb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12             ; 35 ohm, 3x the lower switch
-xrp1 dpt dp1 vss rppd w=10u l=5.5u                                 ; 150 ohm unit
-xrp2 dp1 dp2 vss rppd w=10u l=5.5u                                 ; 150 ohm unit
-xrp3 dp2 vcm vss rppd w=10u l=5.5u                                 ; 150 ohm unit
-xrp4 vcm dpb vss rppd w=10u l=5.5u                                 ; 150 ohm unit
-xndp dpb pre vss vss sg13_lv_nmos w=60u l=0.13u ng=12              ; 11 ohm
+* Reset precharge, 60 ohm source for the 180 pF of the front end
+xpdp dpt preb vdd vdd sg13_lv_pmos w=120u l=0.13u ng=24            ; 17 ohm, 3x the lower switch
+xrp1 dpt dp1 vss rppd w=20u l=5.5u                                 ; 75 ohm unit
+xrp2 dp1 dp2 vss rppd w=20u l=5.5u                                 ; 75 ohm unit
+xrp3 dp2 vcm vss rppd w=20u l=5.5u                                 ; 75 ohm unit
+xrp4 vcm dpb vss rppd w=20u l=5.5u                                 ; 75 ohm unit
+xndp dpb pre vss vss sg13_lv_nmos w=120u l=0.13u ng=24             ; 6 ohm
 
 * Estimated wire loads
 cwnref nref vss 10f

@@ -32,7 +32,7 @@ xpsua da da tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; sinks most of the t
 xpsub db db tail vdd sg13_lv_pmos w=100u l=0.3u ng=10      ; matched half
 
 * First stage loads
-xrla da vx vss rppd w=20u l=22.87u                          ; 300 ohm, first stage gain near 6, 0.25 V drop leaves the sink room at ff 1.08 V
+xrla da vx vss rppd w=20u l=22.87u                          ; 300 ohm, first stage gain near 6
 xrlb db vx vss rppd w=20u l=22.87u                          ; matched half
 xnca da onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
 xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the output stage off
@@ -40,32 +40,25 @@ xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the ou
 * Common-mode sink
 * A replica of 4% of the pair shares the tail, so the fixed sink follows the
 * tail current and collapses with it when the pair is starved. The trim device
-* carries the last 10%, set by the common-mode loop.
+* carries the last 5 to 12%, set by the common-mode loop. Sink and trim run at
+* half the density of the mirrors for a low Vdsat, because vx sits only 0.15 to
+* 0.28 V above vss at 1.08 V.
 xprra nf inp tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half, 4% of the pair, charges the sink gate in time
 xprrb nf inn tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half
-xnfr nf nf vss vss sg13_lv_nmos w=16.25u l=0.5u ng=4        ; 68 uA replica diode, ratio 24.6 puts the trim in reset near its closed-loop value
+xnfr nf nf vss vss sg13_lv_nmos w=32.5u l=0.5u ng=8         ; 68 uA replica diode
 xnfp nf onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; parks the sink gate low
-xnfx vx nf vss vss sg13_lv_nmos w=400u l=0.5u ng=100        ; 25x, 1.5 mA, low Vdsat for vx near 0.17 V at ff 105 C, where it ends 10 mV into triode; only the common mode sees vx
-xnct vx g vss vss sg13_lv_nmos w=32u l=0.5u ng=4            ; trim, 0.13 to 0.19 mA with its gate near ob at every corner
+xnfx vx nf vss vss sg13_lv_nmos w=800u l=0.5u ng=200        ; 24.6x, 1.45 to 1.55 mA
+xnct vx g vss vss sg13_lv_nmos w=128u l=0.5u ng=32          ; trim, 75 to 190 uA
 
 * Output stage
-xnop outp da vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; 0.5 mA, long L for flicker, wide for gm against the source noise
+xnop outp da vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; 0.43 mA, long L for flicker, wide for gm against the source noise
 xnon outn db vy vss sg13_lv_nmos w=160u l=1.5u ng=32        ; matched half
-xry vy vss vss rppd w=20u l=4.85u                           ; 65 ohm, lifts da by the share of the load drop the sink needs
+xry vy vss vss rppd w=20u l=7.5u                            ; 100 ohm, common to both halves, lifts da and vx for the sink
 xpocp ocp onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tail's density
 xpocn ocn onb vdd vdd sg13_lv_pmos w=50u l=0.13u ng=5       ; cut-off at the tail's density
-xpop ccp ib ocp vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
-xpon ccn ib ocn vdd sg13_lv_pmos w=200u l=0.5u ng=20        ; 10x, 0.5 mA
-xrd outp outn vss rsil w=2u l=859.70u                       ; 3 kohm across the outputs, second stage gain near 4 for the lower first stage
-
-* Output limiter
-* The cascode gate follows the output common mode slowly. If the outputs rise
-* to where the pair starves, the cascode cuts the sources off and the output
-* stage recovers. In normal operation it only shields the sources.
-xpkp outp kg ccp vdd sg13_lv_pmos w=320u l=0.2u ng=32       ; 0.5 V Vsg at ss leaves the source in saturation
-xpkn outn kg ccn vdd sg13_lv_pmos w=320u l=0.2u ng=32       ; matched half
-xrkp outp kg vss rppd w=0.5u l=96u                          ; 50 kohm, keeps the cascode gates off the sense node
-xrkn outn kg vss rppd w=0.5u l=96u                          ; matched half
+xpop outp ib ocp vdd sg13_lv_pmos w=200u l=0.5u ng=20       ; 10x, 0.5 mA
+xpon outn ib ocn vdd sg13_lv_pmos w=200u l=0.5u ng=20       ; 10x, 0.5 mA
+xrd outp outn vss rsil w=2u l=1031.64u                      ; 3.6 kohm across the outputs, A0 near 28 dB at typical
 
 * Miller compensation
 xccp outp mcp cap_cmim w=57.74u l=57.74u                    ; 5 pF, amplifier pole near 10 MHz
@@ -85,45 +78,54 @@ xcfbn outp inn cap_cmim w=25.80u l=25.80u                   ; CFB 1.0 pF
 xcbbp inp vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
 xcbbn inn vss cap_cmim w=100.00u l=100.00u                  ; CBB 15 pF
 
+* Output lift
+* Each input sinks its common mode to vss through a twin of RFB, so the outputs
+* sit at twice the inputs, vdd/2, and the output stack keeps 0.2 V or more over
+* Vdsat hot at 1.08 V. With the outputs at vdd/4 it sat 24 mV into triode there.
+xrlp inp vss vss rsil w=1u l=864.42u                        ; 6 kohm, RFB's twin, tracks it over process and temperature
+xrln inn vss vss rsil w=1u l=864.42u                        ; matched half
+
 * Common-mode sense
 xrsp outp cms vss rppd w=0.5u l=19.19u                      ; 10 kohm
 xrsn outn cms vss rppd w=0.5u l=19.19u                      ; 10 kohm
+xrsd1 cms vss vss rppd w=0.5u l=19.19u                      ; 10 kohm, halves the sensed common mode to meet vref
+xrsd2 cms vss vss rppd w=0.5u l=19.19u                      ; 10 kohm
 xcsp outp cms cap_cmim w=18.26u l=18.26u                    ; 0.5 pF lead
 xcsn outn cms cap_cmim w=18.26u l=18.26u                    ; 0.5 pF lead
 
 * Common-mode amplifier
-* During reset the sensed input is swapped for vref, so the amplifier stays
-* balanced while the outputs are held.
+* The loop runs through the reset, while the inputs are held at vcm, so the
+* outputs reach their common mode before the release.
 xpctc ctc onb vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1        ; cut-off for both 25 uA tails
 xpct1 ct1 ib ctc vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; 0.5x, split tail
 xpct2 ct2 ib ctc vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; 0.5x, split tail
-xrdeg ct1 ct2 vss rppd w=0.5u l=23.08u                      ; 12 kohm, sets the loop's transconductance near 0.12 mS
-xncma cmi rstb cms vss sg13_lv_nmos w=1u l=0.13u ng=1       ; sense input, normal operation
-xncmb cmi rst vref vss sg13_lv_nmos w=1u l=0.13u ng=1       ; sense input during reset
-xpcs g cmi ct1 vdd sg13_lv_pmos w=10u l=0.5u ng=2           ; weak inversion, fits under 0.3 V inputs at ss
-xpcr ob vref ct2 vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; matched half
-xncd ob ob vss vss sg13_lv_nmos w=8u l=2u ng=1              ; long L for output resistance
-xnco g ob vss vss sg13_lv_nmos w=8u l=2u ng=1               ; matched half
+xrdeg ct1 ct2 vss rppd w=0.5u l=17.31u                      ; 9 kohm, sets the loop's transconductance near 0.16 mS
+xpcs g cms ct1 vdd sg13_lv_pmos w=40u l=0.5u ng=8           ; deep weak inversion, low Vsg leaves the tails room at ss 105 C
+xpcr ob vref ct2 vdd sg13_lv_pmos w=40u l=0.5u ng=8         ; matched half
+xncd ob ob vss vss sg13_lv_nmos w=32u l=2u ng=4             ; long L for output resistance
+xnco g ob vss vss sg13_lv_nmos w=32u l=2u ng=4              ; matched half
 xrcz g cz vss rppd w=0.5u l=15.30u                          ; 8 kohm lag zero
 xccz cz vss cap_cmim w=63.25u l=63.25u                      ; 6 pF, zero at 3.3 MHz
 xngp g onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; parks the trim off
 
-* Loop precharge
-* A replica of the amplifier's diode, at the same density, sets g and the lag
-* capacitor during reset, so the loop starts near its final state.
-xpgb obr ib sgb vdd sg13_lv_pmos w=80u l=0.5u ng=16         ; 4x, 0.2 mA for a fast charge of the 6 pF
+* Lag precharge
+* During reset a diode of the trim's unit finger sets the lag capacitor near the
+* trim's gate voltage. What is left settles through the lag resistor with a 48 ns
+* time constant after the release, and the output common mode follows it. The
+* trim needs less current hot and at the low supply, so the diode is fed from vdd
+* through rsil, whose current falls with both: the precharge misses the trim's
+* gate by -18 to +15 mV over the range, where a mirrored 0.2 mA missed by -21 to
+* +28 mV and the output common mode settled only 244 ns after enable at ss, 1.08 V, 105 C.
+xrgb sgb obr vss rsil w=1u l=700u                           ; 4.9 kohm, 0.12 to 0.31 mA over the range, charges the 6 pF in 15 ns
 xpgbc sgb rstb sgc vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; switch, open once reset is released
 xpgbo sgc onb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4       ; cut-off
-xngb obr obr vss vss sg13_lv_nmos w=64u l=2u ng=8           ; 8x the amplifier's diode
-xngr1 g rst gpr vss sg13_lv_nmos w=4u l=0.13u ng=1          ; precharge switch
+xngb obr obr vss vss sg13_lv_nmos w=192u l=0.5u ng=48       ; the trim's unit finger, at its density of 133 uA at typical
 xngr2 gpr on obr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch, carries the capacitor's charge
 xngr3 cz rst gpr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch for the lag capacitor
 
 * Reset switches
 xnrip inp rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; 120 ohm to vcm
 xnrin inn rst vcm vss sg13_lv_nmos w=10u l=0.13u ng=2       ; 120 ohm to vcm
-xnrop outp rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1       ; holds the output at vcm
-xnron outn rst vcm vss sg13_lv_nmos w=4u l=0.13u ng=1       ; holds the output at vcm
 
 * Estimated wire loads
 cwip inp vss 50f
@@ -144,13 +146,9 @@ cwsfs2 sfs2 vss 10f
 cwnf nf vss 10f
 cwocp ocp vss 10f
 cwocn ocn vss 10f
-cwccp ccp vss 10f
-cwccn ccn vss 10f
-cwkg kg vss 5f
 cwmcp mcp vss 5f
 cwmcn mcn vss 5f
 cwcms cms vss 5f
-cwcmi cmi vss 2f
 cwctc ctc vss 2f
 cwct1 ct1 vss 3f
 cwct2 ct2 vss 3f

@@ -15,7 +15,8 @@ class Network:
     """Source, four switches with rectangular windows and two differential TIAs.
 
     Window k conducts from k T/4 for window T. Each TIA is an amplifier with poles at poles_hz,
-    fed back through RFB and CFB to the opposite input, with CBB from each input to ground.
+    fed back through RFB and CFB to the opposite input, with CBB and the lift resistor from each
+    input to ground.
     Its outputs carry the differential mode only, because a CMFB holds their common mode.
     """
 
@@ -23,6 +24,7 @@ class Network:
     rsw: float = 8.0
     window: float = 0.25
     rfb: float = 6e3
+    r_lift: float = float("inf")
     cfb: float = 1e-12
     cbb: float = 15e-12
     a0: float = 27.0
@@ -34,7 +36,8 @@ class Network:
     temp: float = 290.0
     t_source: float = 290.0
     f_lo: float = F_LO
-    noisy: dict = field(default_factory=lambda: {"source": True, "switch": True, "feedback": True, "amplifier": True})
+    noisy: dict = field(default_factory=lambda: {"source": True, "switch": True, "feedback": True, "lift": True,
+                                                 "amplifier": True})
 
 
 # Node order: port (with a DC block), rf, bb of paths 0..3, then the amplifier states of I and Q
@@ -88,6 +91,7 @@ class Solver:
                 cap[node, out] -= sign * net.cfb
                 base[node, node] += 1 / net.rfb
                 base[node, out] -= sign / net.rfb
+                base[node, node] += 1 / net.r_lift
             for index, state in enumerate(states):
                 tau = 1 / (2 * np.pi * net.poles_hz[index])
                 cap[state, state] = tau
@@ -145,6 +149,10 @@ class Solver:
             for plus, minus in self.pairs.values():
                 for node in (plus, minus):
                     current(None, node, 4 * BOLTZMANN * net.temp / net.rfb, "feedback")
+        if net.noisy.get("lift") and net.r_lift < float("inf"):
+            for plus, minus in self.pairs.values():
+                for node in (plus, minus):
+                    current(None, node, 4 * BOLTZMANN * net.temp / net.r_lift, "lift")
         if net.noisy.get("amplifier") and net.vn > 0:
             for states in self.amp.values():
                 vector = np.zeros(n)

@@ -194,10 +194,10 @@ def test_off_current_of_a_garbled_copy():
 
 
 def wake_table(residual=1e-6, ready=True):
-    t = np.linspace(0, 240e-9, 4801)
-    on = (t > 5e-9) & (t < pdn.T_SLEEP)
+    t = np.linspace(0, pdn.T_SLEEP + 30e-9, round((pdn.T_SLEEP + 30e-9) / 50e-12) + 1)
+    on = (t > 5e-9) & (t < pdn.T_SLEEP + 1e-12)
     table = {"time": t, "supply": np.full_like(t, VDD),
-             "ready": np.where((t > 190e-9) & (t < pdn.T_SLEEP) & ready, VDD, 0.0)}
+             "ready": np.where((t > pdn.T_SLEEP - 20e-9) & (t < pdn.T_SLEEP) & ready, VDD, 0.0)}
     for number, block in enumerate(pdn.WAKING):
         table[f"i_{block}"] = np.where(on, (number + 1) * 1e-3, residual)
     return measure.Table(table)

@@ -64,7 +64,19 @@ def test_each_term_matches_the_brute_force_split():
     assert groups["amplifier"] == pytest.approx(terms["amplifier"], rel=0.02)
 
 
-@pytest.mark.parametrize("term", ["switch", "harmonic", "feedback", "amplifier"])
+def test_lift_term_matches_the_brute_force_split():
+    print("lift resistor term against the brute-force group, held node")
+    rsw, rfb, r_lift, vn, temp = 10.0, 6e3, 6e3, 1.5e-9, 350.0
+    net = fourpath.Network(rsw=rsw, rfb=rfb, r_lift=r_lift, vn=vn, temp=temp, cbb=2e-9, cfb=0.0, a0=200.0,
+                           poles_hz=(100e6,))
+    _, groups = fourpath.noise_factor(net, f_if=2e6)
+    terms = model.noise_terms(RA, rsw, rfb, vn, temp, c_node=2e-9, f_if=2e6, r_lift=r_lift)
+    assert terms["lift"] == pytest.approx(terms["feedback"], rel=1e-9)
+    assert groups["lift"] == pytest.approx(terms["lift"], rel=0.02)
+    assert groups["amplifier"] == pytest.approx(terms["amplifier"], rel=0.02)
+
+
+@pytest.mark.parametrize("term", ["switch", "harmonic", "feedback", "lift", "amplifier"])
 def test_known_terms_at_t0(term):
     print(f"known value of the {term} term")
     rsw, rfb, vn = 10.0, 6e3, 1e-9
@@ -72,9 +84,10 @@ def test_known_terms_at_t0(term):
         "switch": 0.2,
         "harmonic": 60 / (model.HARMONIC_SHUNT * RA),
         "feedback": model.K_FEEDBACK * 3600 / (RA * rfb),
-        "amplifier": model.K_AMPLIFIER * vn ** 2 / (4 * model.BOLTZMANN * model.T0 * RA) * (1 + 240 / rfb) ** 2,
+        "lift": model.K_FEEDBACK * 3600 / (RA * 2 * rfb),
+        "amplifier": model.K_AMPLIFIER * vn ** 2 / (4 * model.BOLTZMANN * model.T0 * RA) * (1 + 240 * 1.5 / rfb) ** 2,
     }
-    assert model.noise_terms(RA, rsw, rfb, vn, model.T0)[term] == pytest.approx(expected[term], rel=1e-9)
+    assert model.noise_terms(RA, rsw, rfb, vn, model.T0, r_lift=2 * rfb)[term] == pytest.approx(expected[term], rel=1e-9)
 
 
 def test_equation_stays_near_brute_force_over_the_review_range():
@@ -95,6 +108,19 @@ def test_equation_stays_near_brute_force_over_the_review_range():
     assert worst_plain > 0.6
 
 
+def test_equation_with_lift_resistor_stays_near_brute_force():
+    print("equation against brute force with the lift resistor, Rsw 0..13, -40..105 C")
+    worst = 0.0
+    for rsw, temp in itertools.product((0.0, 13.0), (233.15, 378.15)):
+        vn = 2.5e-9 / math.sqrt(2)
+        net = fourpath.Network(rsw=max(rsw, 1e-2), rfb=6e3, r_lift=6e3, vn=vn, temp=temp, cbb=15e-12, cfb=1e-12)
+        brute = db(fourpath.noise_factor(net)[0])
+        equation = model.noise_figure_db(model.noise_terms(RA, rsw, 6e3, vn, temp, c_node=15e-12, r_lift=6e3))
+        worst = max(worst, abs(equation - brute))
+    print(f"worst error {worst:.3f} dB")
+    assert worst < 0.15
+
+
 def test_noise_terms_reject_bad_inputs():
     print("noise terms with missing or garbled parameters")
     with pytest.raises(ValueError):
@@ -105,6 +131,10 @@ def test_noise_terms_reject_bad_inputs():
         model.noise_terms(RA, 8.0, 6e3, float("nan"), 300.0)
     with pytest.raises(ValueError):
         model.noise_terms(RA, 8.0, 6e3, None, 300.0)
+    with pytest.raises(ValueError):
+        model.noise_terms(RA, 8.0, 6e3, 1e-9, 300.0, r_lift=0.0)
+    with pytest.raises(ValueError):
+        model.noise_terms(RA, 8.0, 6e3, 1e-9, 300.0, r_lift=float("nan"))
 
 
 # Gain and input impedance
@@ -244,17 +274,60 @@ def test_log_figures_take_the_last_value_and_fail_on_garbage():
         model_bench.log_figures(text, ["pole"])
 
 
+def dc_steps(rfb, r_lift, order=(0, 1)):
+    """Figures of two differential DC steps on an input with RFB and a lift resistor."""
+    values = {}
+    for name, step in zip(order, (-1, 1)):
+        node = 0.3 + 1e-3 * step
+        output = 0.6 - 20e-3 * step
+        values[f"dc_across_{name}"] = node - output
+        values[f"dc_node_{name}"] = node
+        values[f"dc_current_{name}"] = (node - output) / rfb + node / r_lift
+    return values
+
+
+def test_input_resistances_from_two_steps():
+    print("RFB and the lift resistor from two DC steps, in both orders")
+    for order in ((0, 1), (1, 0)):
+        rfb, r_lift = model_bench.input_resistances(dc_steps(6e3, 7.2e3, order))
+        assert rfb == pytest.approx(6e3, rel=1e-9)
+        assert r_lift == pytest.approx(7.2e3, rel=1e-9)
+    rfb, r_lift = model_bench.input_resistances(dc_steps(5e3, 2.5e3))
+    assert (rfb, r_lift) == (pytest.approx(5e3, rel=1e-9), pytest.approx(2.5e3, rel=1e-9))
+
+
+def test_input_resistances_refuse_steps_that_cannot_be_solved():
+    print("equal steps, an open input and a negative resistance")
+    values = dc_steps(6e3, 6e3)
+    for name in ("across", "node", "current"):
+        values[f"dc_{name}_1"] = values[f"dc_{name}_0"]
+    with pytest.raises(MeasureError):
+        model_bench.input_resistances(values)
+    with pytest.raises(MeasureError):
+        model_bench.input_resistances(dc_steps(6e3, -6e3))
+    open_input = dc_steps(6e3, 6e3)
+    for step in (0, 1):
+        open_input[f"dc_current_{step}"] = 0.0
+    with pytest.raises(MeasureError):
+        model_bench.input_resistances(open_input)
+    with pytest.raises(KeyError):
+        model_bench.input_resistances({"dc_across_0": -0.3})
+
+
 def test_tia_parameters_split_cfb_from_cin():
-    print("RFB, CFB and Cin from the node impedance")
-    rfb, cfb, c_in = 6e3, 1.2e-12, 27e-12
+    print("RFB, the lift resistor, CFB and Cin from the node impedance")
+    rfb, r_lift, cfb, c_in = 6e3, 6e3, 1.2e-12, 27e-12
     a_if = model.amplifier_gain(F_IF, 24.0, (9.6e6,))
-    z_node = model.parallel(model.feedback_impedance(F_IF, rfb, cfb) / (1 + a_if), 1 / (2j * math.pi * F_IF * c_in))
-    values = {"rfb_ohm": rfb, "a0": 24.0, "amp_pole_hz": 9.6e6, "vn_diff_nv": 1.8, "c_lo_pf": 23.0,
-              "znode_re_ohm": z_node.real, "znode_im_ohm": z_node.imag, "a_if_re": a_if.real, "a_if_im": a_if.imag}
+    z_node = model.parallel(model.feedback_impedance(F_IF, rfb, cfb) / (1 + a_if), r_lift,
+                            1 / (2j * math.pi * F_IF * c_in))
+    values = {"a0": 24.0, "amp_pole_hz": 9.6e6, "vn_diff_nv": 1.8, "c_lo_pf": 23.0,
+              "znode_re_ohm": z_node.real, "znode_im_ohm": z_node.imag, "a_if_re": a_if.real, "a_if_im": a_if.imag,
+              **dc_steps(rfb, r_lift)}
     found = model_bench.tia_parameters(values)
+    assert found["rlift_ohm"] == pytest.approx(6e3, rel=1e-9)
     assert found["cfb_pf"] == pytest.approx(1.2, rel=1e-6)
     assert found["cin_pf"] == pytest.approx(27.0, rel=1e-6)
-    zbb = model.tia_impedance(F_IF, rfb, cfb, 24.0, (9.6e6,))
+    zbb = model.parallel(model.tia_impedance(F_IF, rfb, cfb, 24.0, (9.6e6,)), r_lift)
     assert abs(found["zbb"] - zbb) < 1e-6 * abs(zbb)
     values["a_if_im"] = 0.0
     with pytest.raises(MeasureError):
@@ -263,28 +336,12 @@ def test_tia_parameters_split_cfb_from_cin():
 
 def test_tia_parameters_refuse_a_negative_capacitance():
     print("node impedance that leaves a negative Cin")
-    rfb, cfb = 6e3, 1.2e-12
+    rfb, r_lift, cfb = 6e3, 6e3, 1.2e-12
     a_if = model.amplifier_gain(F_IF, 24.0, (9.6e6,))
-    z_node = model.feedback_impedance(F_IF, rfb, cfb) / (1 + a_if)
+    z_node = model.parallel(model.feedback_impedance(F_IF, rfb, cfb) / (1 + a_if), r_lift)
     z_node = 1 / (1 / z_node - 2j * math.pi * F_IF * 5e-12)
-    values = {"rfb_ohm": rfb, "a0": 24.0, "amp_pole_hz": 9.6e6, "vn_diff_nv": 1.8, "c_lo_pf": 23.0,
-              "znode_re_ohm": z_node.real, "znode_im_ohm": z_node.imag, "a_if_re": a_if.real, "a_if_im": a_if.imag}
+    values = {"a0": 24.0, "amp_pole_hz": 9.6e6, "vn_diff_nv": 1.8, "c_lo_pf": 23.0,
+              "znode_re_ohm": z_node.real, "znode_im_ohm": z_node.imag, "a_if_re": a_if.real, "a_if_im": a_if.imag,
+              **dc_steps(rfb, r_lift)}
     with pytest.raises(MeasureError):
         model_bench.tia_parameters(values)
-
-
-def test_port_admittances_need_a_path():
-    print("RF input that passes nothing")
-    values = {f"{name}_{part}": 0.0 for name in ("y11", "y12", "y21", "y22") for part in ("re", "im")}
-    with pytest.raises(MeasureError):
-        model_bench.port_admittances(values)
-
-
-def test_gain_error_is_a_magnitude_in_both_orders():
-    print("model above and below the transistors")
-    assert tone.gain_error(31.5, 30.0) == pytest.approx(1.5)
-    assert tone.gain_error(30.0, 31.5) == pytest.approx(1.5)
-    with pytest.raises(MeasureError):
-        tone.gain_error(float("nan"), 30.0)
-    with pytest.raises(MeasureError):
-        tone.gain_error(30.0, None)

@@ -1,6 +1,6 @@
 # Alpmix
 
-Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path passive mixer-first design: the 50 ohm antenna drives four NMOS switches directly, and two transimpedance amplifiers (TIAs) behind them set both the conversion gain and the input match. Each switch carries a 5-bit DAC of unit switches whose code trims the LO leakage of its path. A small sequencer, clocked by the divided LO, wakes the receiver from its enable pin in under 200 ns and raises `ready`. doc/datasheet.rst is the integrator's view, with the pins, the wake-up and power-down behaviour, the trim procedure and the plots.
+Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path passive mixer-first design: the 50 ohm antenna drives four NMOS switches directly, and two transimpedance amplifiers (TIAs) behind them set both the conversion gain and the input match. Each switch carries a 5-bit DAC of unit switches whose code trims the LO leakage of its path. A small sequencer, clocked by the divided LO, wakes the receiver from its enable pin and raises `ready` about 235 ns later. doc/datasheet.rst is the integrator's view, with the pins, the wake-up and power-down behaviour, the trim procedure and the plots.
 
 ```
             en ──► sequencer (SystemVerilog, clocked by lo_div) ──► bias_en, drv_en, tia_rst, ready
@@ -60,8 +60,8 @@ Each transient bench runs ngspice on one thread with the KLU solver. The CPU tim
 | Bench | What it runs | Prints | CPU a run |
 |---|---|---|---|
 | tone | The analog core woken by sources, a 437.92 MHz tone from 50 ohm, 460 ns, the last IF period once the outputs have settled; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, settle time and window start, the model's gain and its error | 644 to 744 s a corner |
-| wake | The receiver woken through its sequencer, 300 ns | wake-up time, input common-mode error, final supply current | 656 to 731 s |
-| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes and sleeps again in 240 ns | sleeping current of each block, shutdown | 519 s at fast |
+| wake | The receiver woken through its sequencer, 350 ns | wake-up time, input common-mode error, final supply current | 656 to 731 s |
+| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes, raises ready and sleeps again in 290 ns | sleeping current of each block, shutdown | 519 s at fast |
 | leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, each path's code moved from 16 to 31 in turn, the model's code search over codes 16 to 31 with the measured steps, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, each path's LSB, codes | 227 to 304 s a sample, 62 to 91 s of it in the step windows |
 | model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 26 to 31 s |
 | iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset, at −36 and then −30 dBm, and a −80 dBm pilot at −4 MHz, 400 ns a level, the lower level at reltol 5e-4 | IM3 at both levels (input-referred), slope, pilot image, floor, out-of-band IIP3 | 1159 s at typical (675 s at −36 dBm, 483 s at −30 dBm) |
@@ -100,9 +100,9 @@ The sequencer counts lo_div cycles (2.304 ns) once the release of en has passed 
 | Bias released (`bias_en`) | 1 |
 | LO drivers released (`drv_en`) | 32 |
 | TIA reset released (`tia_rst` low) | 36 |
-| `ready` raised | 80 |
+| `ready` raised | 98 |
 
-While `tia_rst` is asserted the TIA inputs and outputs and the RF node are held at VCM by a low-resistance precharge, so the release leaves only a small common-mode step.
+While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/4) by a low-resistance precharge, while the common-mode loops already run and bring the outputs near vdd/2. `ready` waits for the outputs to settle at the slowest corner of the range, ss at 1.32 V and 105 C.
 
 ## Contents
 
