@@ -33,3 +33,5 @@ TIA input noise at 2 MHz  2.56 nV/rtHz
 Every row now holds at ff_low, but S11 keeps only 0.07 dB of margin there, so the corner stays worth watching. The figures at the locked corners are those of the CI run of the same commit. The cost is a first stage that gains about 6 instead of 7 to 9, so the loads and the second stage carry about 27% of the noise power at typical (21% before) and the input noise at the fast corner rises from 2.27 to 2.44 nV/rtHz, still within the 2.5 nV/rtHz budget.
 
 The same run shows an active power of 10.95 mW at ss, 1.32 V, -40 C. The specification holds active power at the typical corner only (9.35 mW there), so this is recorded here, not as a miss.
+
+Attempt 2, kept. A later crossed-corner run added ss and tt at 1.08 V and 105 C, and on the redrawn array with the wider LO drivers S11 read −7.70, −8.41 and −8.84 dB there with ss, tt and ff devices: the output-stage NMOS, at VCM, sat 24 and 13 mV short of saturation at ss and tt and 1 mV over it at ff. The TIA now lifts its outputs to vdd/2 with a twin of RFB from each input to vss, so the output stage keeps 0.2 V or more over its Vdsat there (doc/failures.rst has the steps on the way). In ``make crossed`` on commit e233a06 S11 reads −9.98, −10.29 and −10.17 dB and the gain 30.49, 29.61 and 28.16 dB at ss, tt and ff at 1.08 V and 105 C, and every other row that gives a figure holds at the eleven crossed corners (doc/crossed_corners.rst).

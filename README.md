@@ -15,30 +15,30 @@ Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path pass
 
 ## Results
 
-Every row of the specification is met at every locked corner, and `signoff run signoff/alpmix.toml` ends with SIGNOFF PASS. The figures come from the clean-clone run of `.ci/run` at commit da5643c (25 minutes of wall time, 144 CPU minutes of user time). The switch array is drawn (layout/alpmix_switch_array.py) and every transistor bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The noise figure is an estimate of the four-path model, fed by block simulations at each corner (doc/model.rst).
+Every row of the specification is met at every locked corner, and `signoff run signoff/alpmix.toml` ends with SIGNOFF OPEN: the one item that fails is a planted case, listed in `signoff/pending` (see below). The figures come from `make test`, the test command that `.ci/run` calls, on commit e233a06. The switch array is drawn (layout/alpmix_switch_array.py) and every transistor bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The noise figure is an estimate of the four-path model, fed by block simulations at each corner (doc/model.rst).
 
 | Figure | Specification | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, −40 C) | Fast (ff, 1.32 V, 105 C) | View | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain at 4 MHz IF | ≥ 26 dB | 31.75 dB | 32.84 dB | 28.79 dB | extracted array | tone |
-| S11 at 437.92 MHz | ≤ −9 dB | −13.16 dB | −14.24 dB | −10.90 dB | extracted array | tone |
-| Input impedance at 437.92 MHz | | 45.3 − j20.9 Ω | 42.5 − j16.6 Ω | 54.2 − j30.7 Ω | extracted array | tone |
-| Model gain against transistors | ≤ 1 dB | 0.08 dB | 0.40 dB | 0.04 dB | model against extracted array | tone |
-| DSB noise figure at 2 MHz | ≤ 6 dB | 3.35 dB | 2.86 dB | 4.36 dB | model | model |
-| Image rejection of I + jQ | ≥ 25 dB | 80.9 dB | 58.1 dB | 56.6 dB | extracted array | tone |
-| Active power | ≤ 10 mW at typical | 9.35 mW | 7.97 mW (no row) | 10.90 mW (no row) | extracted array | tone |
-| Wake-up time | ≤ 300 ns | 163.3 ns | 158.4 ns | 184.4 ns | extracted array | wake |
-| Power-down current | ≤ 10 uA at fast | | | 3.90 uA | extracted array | pdn |
-| LO leakage after trim, worst of ten samples | ≤ −60 dBm | −73.8 dBm | | | extracted array | leak |
-| LO leakage at mid-scale codes, ten samples | printed | −69.0 to −54.2 dBm | | | extracted array | leak |
-| TIA differential phase margin | ≥ 45° | 61.7° | 58.4° | 67.4° | schematic (TIA and bias) | loop |
-| TIA common-mode phase margin | ≥ 45° | 61.9° | 61.6° | 65.3° | schematic (TIA and bias) | loop |
+| Conversion gain at 4 MHz IF | ≥ 26 dB | 32.17 dB | 33.19 dB | 29.11 dB | extracted array | tone |
+| S11 at 437.92 MHz | ≤ −9 dB | −13.00 dB | −13.86 dB | −11.13 dB | extracted array | tone |
+| Input impedance at 437.92 MHz | | 42.3 − j19.7 Ω | 40.4 − j16.0 Ω | 50.1 − j28.9 Ω | extracted array | tone |
+| Model gain against transistors | ≤ 1 dB | 0.09 dB | 0.37 dB | 0.03 dB | model against extracted array | tone |
+| DSB noise figure at 2 MHz | ≤ 6 dB | 3.61 dB | 3.10 dB | 4.73 dB | model | model |
+| Image rejection of I + jQ | ≥ 25 dB | 72.0 dB | 48.1 dB | 60.0 dB | extracted array | tone |
+| Active power | ≤ 10 mW at typical | 9.87 mW | 8.45 mW (no row) | 11.57 mW (no row) | extracted array | tone |
+| Wake-up time | ≤ 300 ns | 181.6 ns | 202.3 ns | 125.4 ns | extracted array | wake |
+| Power-down current | ≤ 10 uA at fast | | | 4.66 uA | extracted array | pdn |
+| LO leakage after trim, worst of ten samples | ≤ −60 dBm | −69.4 dBm | | | extracted array | leak |
+| LO leakage at mid-scale codes, ten samples | printed | −78.8 to −55.7 dBm | | | extracted array | leak |
+| TIA differential phase margin | ≥ 45° | 61.9° | 58.6° | 68.4° | schematic (TIA and bias) | loop |
+| TIA common-mode phase margin | ≥ 45° | 62.7° | 63.3° | 67.9° | schematic (TIA and bias) | loop |
 | Sequencer bench, failed checks | 0 | 0 | | | RTL and kit cells | seq |
 | Sequencer reset test, unknown outputs | 0 | 0 | | | RTL | seq |
 | Sequencer routing violations | 0 | 0 | | | stock flow | flow |
-| Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.901 / 0.078 ns | | | stock flow | flow |
-| Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −8.96 dBm (unmet) | | | extracted array | iip3 |
+| Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.786 / 0.076 ns | | | stock flow | flow |
+| Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −10.15 dBm (unmet) | | | extracted array | iip3 |
 
-signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml (a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge) each fail their row, and the array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. A loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch) is planted by tests/test_loop_sign.py, which runs the loop bench on a patched copy and finds no differential margin, where the deck alone would read about 240 degrees. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst and doc/mismatch.rst, both run on the tree of commit da5643c. Every row holds at the six crossed corners (ff at 1.08 V and 105 C, ss at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs): the gain runs from 26.89 to 35.29 dB, S11 from −13.82 to −9.07 dB, and the wake-up from 138.6 to 189.8 ns. Only the active power at ss, 1.32 V, −40 C reads 10.96 mW, which the specification does not judge (it holds active power at typical). Over the five mismatch samples the gain runs from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml are a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge. The first and the third fail their rows. The quarter-width pair reads a noise figure of 10.60 and 11.05 dB at typical and fast, but at slow it leaves the TIA with no open-loop gain, the model bench gives no figure there, and signoff counts the row as an error rather than a fail; that case is listed in `signoff/pending`, so the configuration ends with SIGNOFF OPEN. The array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS and ends with SIGNOFF PASS. A loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch) is planted by tests/test_loop_sign.py, which runs the loop bench on a patched copy and finds no differential margin, where the deck alone would read about 240 degrees. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst, run on commit e233a06, and doc/mismatch.rst, run on the tree of commit da5643c, before the TIA outputs were lifted to vdd/2. At the eleven crossed corners (ss, tt and ff at 1.08 V and 105 C, ss at 1.32 V and −40 C and at 1.32 V and 105 C, ff at 1.08 V and at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs) every row holds that gives a figure: the gain runs from 28.16 to 35.57 dB, S11 from −13.78 to −9.98 dB (at ss, 1.08 V, 105 C), the model's noise figure from 2.71 to 5.00 dB, the margins are at least 57.3° (differential) and 52.6° (common mode), and the wake-up runs from 124.9 to 217.9 ns. The wake bench gives no figure at tt, 1.08 V, 105 C, where ngspice stopped the co-simulation with a time reversal in its Icarus bridge at 86 ns (listed in signoff/pending). The tone bench's outputs settled at 207.2 ns at ss, 1.08 V, 105 C, 2.8 ns before its window. The active power reads up to 11.63 mW at ff, 1.32 V, −40 C, which the specification does not judge (it holds active power at typical). Over the five mismatch samples of the earlier TIA the gain ran from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
 
 ## Getting started
 
@@ -55,20 +55,20 @@ make test    # runs the tests, then signoff run on every configuration in signof
 
 ## Benches
 
-Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are the ngspice analysis time that each bench prints (`ngspice_s`), or the command's own CPU time (`cpu_s`). Those of the tone, iip3 and leak benches come from single `signoff sim` runs of their present form, on a machine whose 8 cores were shared with other work; the others are from the CI run at commit da5643c, on 8 cores all busy.
+Each transient bench runs ngspice on one thread with the KLU solver. The CPU times are the ngspice analysis time that each bench prints (`ngspice_s`), or the command's own CPU time (`cpu_s`). Those of the tone, wake, pdn, leak, iip3, model, loop, seq and flow benches come from `make test` on commit e233a06, whose 8 cores ran `make crossed` at the same time, about twice as many processes as cores, so they read high against a run alone; the tianoise figures come from a `signoff sim` run of it alone, and lopath and array from earlier runs of their present form.
 
 | Bench | What it runs | Prints | CPU a run |
 |---|---|---|---|
-| tone | The analog core woken by sources, a 437.92 MHz tone from 50 ohm, 460 ns, the last IF period once the outputs have settled; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, settle time and window start, the model's gain and its error | 644 to 744 s a corner |
-| wake | The receiver woken through its sequencer, 350 ns | wake-up time, input common-mode error, final supply current | 656 to 731 s |
-| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes, raises ready and sleeps again in 290 ns | sleeping current of each block, shutdown | 519 s at fast |
-| leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, each path's code moved from 16 to 31 in turn, the model's code search over codes 16 to 31 with the measured steps, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, each path's LSB, codes | 227 to 304 s a sample, 62 to 91 s of it in the step windows |
-| model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 26 to 31 s |
-| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset, at −36 and then −30 dBm, and a −80 dBm pilot at −4 MHz, 400 ns a level, the lower level at reltol 5e-4 | IM3 at both levels (input-referred), slope, pilot image, floor, out-of-band IIP3 | 1159 s at typical (675 s at −36 dBm, 483 s at −30 dBm) |
-| loop | TIA and bias, AC loop gains with the loops broken | phase of each loop gain at 100 kHz and at unity, DM and CM phase margins, none for a loop with positive feedback at 100 kHz or a margin outside 0 to 180 degrees | 5 to 11 s |
+| tone | The analog core woken by sources, a 437.92 MHz tone from 50 ohm, 460 ns, the last IF period once the outputs have settled; then the model's block runs at the same corner | gain, S11, Zin, IRR, power, gap, ramp, settle time and window start, the model's gain and its error | 1376 to 1690 s a corner |
+| wake | The receiver woken through its sequencer, 350 ns | wake-up time, input common-mode error, final supply current | 1168 to 1330 s |
+| pdn | Two sleeping copies (LO high and low) for 1 us, and a copy that wakes, raises ready and sleeps again in 290 ns | sleeping current of each block, shutdown | 1107 s at fast |
+| leak | One ngspice session a mismatch sample through the shared library: the core woken by sources, the mid-scale window, each path's code moved from 16 to 31 in turn, the model's code search over codes 16 to 31 with the measured steps, the codes set on the pins and a confirming window | untrimmed, predicted and confirmed leakage, each path's LSB, codes | 302 to 339 s a sample, 88 to 103 s of it in the step windows |
+| model | The LO path with the extracted array (Rsw and conduction window), one TIA with the bias (AC, .noise at 2 MHz), the RF input (admittances) | noise figure and each of its terms, the model's gain and Zin | 40 to 50 s |
+| iip3 | The core woken by sources, two blockers at 20 and 36 MHz offset, at −36 and then −30 dBm, and a −80 dBm pilot at −4 MHz, 400 ns a level, the lower level at reltol 5e-4 | IM3 at both levels (input-referred), slope, pilot image, floor, out-of-band IIP3 | 1644 s at typical |
+| loop | TIA and bias, AC loop gains with the loops broken | phase of each loop gain at 100 kHz and at unity, DM and CM phase margins, none for a loop with positive feedback at 100 kHz or a margin outside 0 to 180 degrees | 4 to 10 s |
 | seq | The sequencer's self-checking Icarus bench and reset test, and its synthesised netlist | failures, reset unknowns | 1 s |
-| flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 127 s |
-| tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 3 to 6 s |
+| flow | The stock OpenROAD flow on the sequencer at its slow and fast corners, then the kit's layout rules | routing violations, setup and hold slack | 285 s |
+| tianoise | TIA and bias, .noise from 2 ohm a side and AC (no row reads it; run by make crossed) | input noise at 2 MHz with its split, A0, pole, tail currents, Zbb | 2 to 8 s |
 | lopath | LO divider, drivers and switch array (in sweeps/alpmix_crossed.toml, run by make crossed) | gap, ramp, widths, duties, header droop, LO path current | about 60 s |
 | array | Switch array alone on its RC extraction, one path at a time at code 16, then as extracted and with its wiring shorted, and a 0.1 ps step on each phase pin (signoff/alpmix_switch_array.toml) | each path's Rsw and wiring, each phase's wiring to its farthest main gate and its delay, the worst of each | about 20 s a corner after a 20 s RC extraction (measured outside CI on this drawing) |
 
@@ -123,6 +123,6 @@ While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/
 
 ## Status
 
-This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds one row, the out-of-band IIP3 stretch row, which gates nothing. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it read −13.2 dBm (IM3 slope 3.02), 18 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
+This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, the planted quarter-width pair, and the wake bench at the crossed corner tt, 1.08 V, 105 C. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
 
-Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 163 ns against a 150 ns target, and the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 27% of the noise power at typical. At the crossed corner ff, 1.08 V, 105 C, S11 keeps only 0.07 dB of margin (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
+Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 181.6 ns against a 150 ns target, the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical, and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench). At 1.08 V and 105 C S11 reads −9.98, −10.29 and −10.17 dB with ss, tt and ff devices in doc/crossed_corners.rst, where the outputs at vdd/4 had left −7.70, −8.41 and −8.84 dB (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
