@@ -144,7 +144,7 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate from 
 
 .. image:: plot_noise.png
 
-In the CI run of commit da5643c the estimate reads 3.35, 2.86 and 4.36 dB at typical, slow and fast. The amplifier term dominates at the fast corner, where the TIA's input noise rises to 2.44 nV/√Hz and its open-loop gain falls.
+In the clean-clone CI run of commit ab3bb0f the estimate reads 3.61, 3.10 and 4.73 dB at typical, slow and fast. The amplifier term dominates at the fast corner, where the TIA's input noise rises to 2.53 nV/√Hz and its open-loop gain falls. The lift resistor that holds the outputs at vdd/2 adds a term as large as the feedback resistor's.
 
 Gain and input match
 --------------------

@@ -180,15 +180,15 @@ block decks at its corner. It prints the tone's figures, the model's gain (model
 gain_error_db, the magnitude of the model's gain less the transistors'.
 
 Between the port and rf_node the model misses one effect. The 1 pF of rf_node keeps charging from
-the source between two windows, which the exact path leaves out, so the model's Zin reads 6 to
+the source between two windows, which the exact path leaves out, so the model's Zin reads 5 to
 7 ohm high in its real part in the CI run. The brute force puts the gain error from it at about 0.2 dB for
 windows of 23 to 25%.
 
 Results
 -------
 
-The ``model`` and ``tone`` benches gave these figures in the CI run (``signoff run signoff/alpmix.toml``) of commit
-da5643c. All of the model's figures are estimates.
+The ``model`` and ``tone`` benches gave these figures in the clean-clone CI run (``.ci/run``, which calls
+``signoff run signoff/alpmix.toml``) of commit ab3bb0f. All of the model's figures are estimates.
 
 .. list-table:: Noise figure at 2 MHz
    :header-rows: 1
@@ -197,42 +197,50 @@ da5643c. All of the model's figures are estimates.
      - Rsw (ohm)
      - Window
      - RFB (ohm)
+     - RL (ohm)
      - vn (nV/√Hz, differential)
      - Switch
      - Harmonic
      - Feedback
+     - Lift
      - Amplifier
      - nf_db
    * - typical
-     - 6.99
+     - 7.00
      - 0.234
      - 5941
-     - 1.82
+     - 5941
+     - 1.85
      - 0.145
      - 0.268
      - 0.056
-     - 0.694
-     - 3.35
+     - 0.056
+     - 0.772
+     - 3.61
    * - slow
-     - 11.13
+     - 11.19
      - 0.225
      - 5374
-     - 1.41
-     - 0.179
+     - 5374
+     - 1.43
+     - 0.180
      - 0.276
      - 0.055
-     - 0.424
-     - 2.86
+     - 0.055
+     - 0.474
+     - 3.10
    * - fast
-     - 6.17
+     - 6.18
      - 0.239
      - 6356
-     - 2.44
+     - 6356
+     - 2.53
      - 0.161
      - 0.271
      - 0.064
-     - 1.231
-     - 4.36
+     - 0.064
+     - 1.414
+     - 4.73
 
 .. list-table:: Conversion gain at 4 MHz IF, model against transistors in the same tone run
    :header-rows: 1
@@ -244,24 +252,26 @@ da5643c. All of the model's figures are estimates.
      - Zin, transistors (ohm)
      - Zin, model (ohm)
    * - typical
-     - 31.75
-     - 31.66
-     - 0.08
-     - 45.3 -20.9j
-     - 51.6 -20.1j
+     - 32.17
+     - 32.08
+     - 0.09
+     - 42.3 -19.7j
+     - 48.4 -18.9j
    * - slow
-     - 32.84
-     - 32.43
-     - 0.40
-     - 42.5 -16.6j
-     - 48.8 -15.1j
+     - 33.19
+     - 32.82
+     - 0.37
+     - 40.4 -16.0j
+     - 45.9 -14.5j
    * - fast
-     - 28.79
-     - 28.83
-     - 0.04
-     - 54.2 -30.7j
-     - 61.3 -32.6j
+     - 29.11
+     - 29.15
+     - 0.03
+     - 50.1 -28.9j
+     - 57.3 -30.7j
 
 With the planted fault ``tia_pair_quarter_width`` (the input pair drawn at a quarter of its width)
-the model bench read 8.25, 14.35 and 9.25 dB (typical, slow, fast) in signoff's faults check of the
-same CI run, so the noise figure row fails at every corner.
+the model bench read 10.60 and 11.05 dB at typical and fast in signoff's faults check of the same CI
+run. At slow that pair leaves the TIA with an open-loop gain of −14.9 dB, whose pole the bench cannot
+read, so it gives no figure there; signoff counts the row as an error, and the case is listed in
+signoff/pending.
