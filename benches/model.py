@@ -22,7 +22,7 @@ F_NOISE = 2e6
 F_IF = 4e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DC_FIGURES = tuple(f"dc_{name}_{step}" for step in (0, 1) for name in ("across", "node", "current"))
-TIA_FIGURES = ("tail_ma", "input_cm_v", "a0", "amp_pole_hz", "vn_diff_nv", "znode_re_ohm",
+TIA_FIGURES = ("tail_ma", "input_cm_v", "a0", "vn_diff_nv", "znode_re_ohm",
                "znode_im_ohm", "a_if_re", "a_if_im", "c_lo_pf") + DC_FIGURES
 RF_FIGURES = tuple(f"{name}_{part}" for name in ("y11", "y12", "y21", "y22") for part in ("re", "im"))
 SWITCHES = (("ip", "ph0"), ("qn", "ph1"), ("in", "ph2"), ("qp", "ph3"))
@@ -115,7 +115,8 @@ def tia_parameters(values):
     if not (cfb > 0 and c_in > 0):
         raise measure.MeasureError(f"CFB {cfb * 1e12:.3g} pF and Cin {c_in * 1e12:.3g} pF must both be positive")
     return {"rfb_ohm": rfb, "rlift_ohm": r_lift, "cfb_pf": cfb * 1e12, "cin_pf": c_in * 1e12, "a0": values["a0"],
-            "pole_mhz": values["amp_pole_hz"] / 1e6, "a_if": a_if, "z_node": z_node,
+            "pole_mhz": values["amp_pole_hz"] / 1e6 if "amp_pole_hz" in values else None,
+            "a_if": a_if, "z_node": z_node,
             "zbb": model.parallel(z_node, -1 / (1j * omega * c_in)),
             "c_lo_pf": values["c_lo_pf"], "vn_diff_nv": values["vn_diff_nv"]}
 
@@ -133,7 +134,12 @@ def run_blocks(folder):
     text = simulate(folder, "model_switch")
     switch = switch_figures(measure.read_table(os.path.join(folder, "model_switch.dat")))
     tia_text = simulate(folder, "model_tia")
-    tia = tia_parameters(log_figures(tia_text, TIA_FIGURES))
+    values = log_figures(tia_text, TIA_FIGURES)
+    # The pole is printed for the record and feeds no equation of the model, so an amplifier
+    # whose gain never falls 3 dB in the sweep still gets its noise figure
+    if re.search(r"^amp_pole_hz\s*=", tia_text, re.MULTILINE):
+        values.update(log_figures(tia_text, ("amp_pole_hz",)))
+    tia = tia_parameters(values)
     rf_text = simulate(folder, "model_rf")
     tia["port"] = port_admittances(log_figures(rf_text, RF_FIGURES))
     seconds = sum(float(value) for value in
@@ -168,7 +174,10 @@ def main():
         for name, value in switch.items():
             print(f"{name} = {value:.4f}")
         for name in ("rfb_ohm", "rlift_ohm", "cfb_pf", "cin_pf", "c_lo_pf", "a0", "pole_mhz", "vn_diff_nv"):
-            print(f"{name} = {tia[name]:.4f}")
+            if tia[name] is None:
+                print(f"{name} not read: the TIA's gain never falls 3 dB below A0 in the sweep")
+            else:
+                print(f"{name} = {tia[name]:.4f}")
         print(f"zbb_re_ohm = {tia['zbb'].real:.4f}")
         print(f"zbb_im_ohm = {tia['zbb'].imag:.4f}")
         print(f"temp_k = {temp:.2f}")

@@ -81,18 +81,23 @@ let a0_db = -1e9
 let pole_hz = -1
 meas ac a0_db find gain_db at=100k
 let a0_3db = a0_db-3
-meas ac pole_hz when gain_db=a0_3db fall=1
 if a0_db < -1e8
   echo "model_tia: error, open-loop gain not measured"
   quit 1
 end
-if pole_hz < 0
-  echo "model_tia: error, amplifier pole not measured"
-  quit 1
+* The pole is printed, not used by the model's equations, so an amplifier whose gain never
+* falls 3 dB in the sweep (one with no gain left) still gets its noise and impedances read
+let gain_floor = vecmin(gain_db)
+if gain_floor < a0_3db
+  meas ac pole_hz when gain_db=a0_3db fall=1
 end
 let a0 = 10^(a0_db/20)
 echo "a0 = $&a0"
-echo "amp_pole_hz = $&pole_hz"
+if pole_hz > 0
+  echo "amp_pole_hz = $&pole_hz"
+else
+  echo "model_tia: the gain never falls 3 dB below A0 in the sweep, so no amplifier pole is read"
+end
 
 * Input noise at 2 MHz, less the drive and the feedback resistors
 * The model counts RFB and the lift resistors in their own terms, so their share in the loaded

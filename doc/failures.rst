@@ -209,3 +209,6 @@ Loop bench without an operating point at ss, 1.32 V, −40 C
 
 RFB read with the lift resistor beside it
    The model read RFB from the change of the input current with a differential DC step. The lift resistor carries part of that current, so RFB read 5666 ohm against 5941 and the split of CFB from Cin went wrong. The model bench now solves two DC steps for RFB and the lift resistor together, and the noise equation counts the lift resistor's noise current as it counts RFB's.
+
+Planted quarter-width pair read as an error
+   With the outputs at vdd/2, the planted input pair at a quarter of its width left the TIA with an open-loop gain of −14.9 dB at slow, whose 3 dB point the model deck could not find. The deck stopped there, the bench gave no noise figure, and signoff's faults check counted the row as an error, not a fail (10.60 and 11.05 dB at typical and fast, in the CI run of commit ab3bb0f). The pole feeds no equation of the model, so the deck now reads it only where the gain falls 3 dB and the bench prints the noise figure without it: 18.92 dB at slow with the fault, and the design's own figures unchanged.

@@ -271,7 +271,7 @@ The ``model`` and ``tone`` benches gave these figures in the clean-clone CI run 
      - 57.3 -30.7j
 
 With the planted fault ``tia_pair_quarter_width`` (the input pair drawn at a quarter of its width)
-the model bench read 10.60 and 11.05 dB at typical and fast in signoff's faults check of the same CI
-run. At slow that pair leaves the TIA with an open-loop gain of −14.9 dB, whose pole the bench cannot
-read, so it gives no figure there; signoff counts the row as an error, and the case is listed in
-signoff/pending.
+the model bench read 10.60, 18.92 and 11.05 dB (typical, slow, fast) in a ``signoff sim`` run on a copy
+with the fault's patch, so the noise figure row fails at every corner. At slow that pair leaves the
+TIA with an open-loop gain of −14.9 dB, which never falls 3 dB in the sweep, so the bench prints no
+pole there; the pole feeds no equation of the model.

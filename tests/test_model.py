@@ -329,6 +329,13 @@ def test_tia_parameters_split_cfb_from_cin():
     assert found["cin_pf"] == pytest.approx(27.0, rel=1e-6)
     zbb = model.parallel(model.tia_impedance(F_IF, rfb, cfb, 24.0, (9.6e6,)), r_lift)
     assert abs(found["zbb"] - zbb) < 1e-6 * abs(zbb)
+    assert found["pole_mhz"] == pytest.approx(9.6, rel=1e-9)
+    print("a TIA whose pole the deck could not read keeps the figures that the noise equation uses")
+    without_pole = {name: value for name, value in values.items() if name != "amp_pole_hz"}
+    unread = model_bench.tia_parameters(without_pole)
+    assert unread["pole_mhz"] is None
+    assert unread["rfb_ohm"] == pytest.approx(found["rfb_ohm"], rel=1e-12)
+    assert unread["cin_pf"] == pytest.approx(found["cin_pf"], rel=1e-12)
     values["a_if_im"] = 0.0
     with pytest.raises(MeasureError):
         model_bench.tia_parameters(values)

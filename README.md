@@ -15,7 +15,7 @@ Alpmix is a 433.92 MHz receiver front end for IHP SG13G2. It is a four-path pass
 
 ## Results
 
-Every row of the specification is met at every locked corner, and `signoff run signoff/alpmix.toml` ends with SIGNOFF OPEN: the one item that fails is a planted case, listed in `signoff/pending` (see below). The figures come from `make test`, the test command that `.ci/run` calls, on commit e233a06. The switch array is drawn (layout/alpmix_switch_array.py) and every transistor bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The noise figure is an estimate of the four-path model, fed by block simulations at each corner (doc/model.rst).
+Every row of the specification is met at every locked corner, and `signoff run signoff/alpmix.toml` ends with SIGNOFF PASS. The figures come from `make test`, the test command that `.ci/run` calls, on commit e233a06. The switch array is drawn (layout/alpmix_switch_array.py) and every transistor bench simulates its extraction; the other blocks are simulated from their schematics with estimated wire loads. The noise figure is an estimate of the four-path model, fed by block simulations at each corner (doc/model.rst).
 
 | Figure | Specification | Typical (tt, 1.2 V, 27 C) | Slow (ss, 1.08 V, −40 C) | Fast (ff, 1.32 V, 105 C) | View | Bench |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every row of the specification is met at every locked corner, and `signoff run s
 | Sequencer setup / hold slack, slow and fast, 5% derate | ≥ 0 | 0.786 / 0.076 ns | | | stock flow | flow |
 | Out-of-band IIP3 at 20 MHz offset | ≥ +5 dBm (stretch) | −10.15 dBm (unmet) | | | extracted array | iip3 |
 
-signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml are a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge. The first and the third fail their rows. The quarter-width pair reads a noise figure of 10.60 and 11.05 dB at typical and fast, but at slow it leaves the TIA with no open-loop gain, the model bench gives no figure there, and signoff counts the row as an error rather than a fail; that case is listed in `signoff/pending`, so the configuration ends with SIGNOFF OPEN. The array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS and ends with SIGNOFF PASS. A loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch) is planted by tests/test_loop_sign.py, which runs the loop bench on a patched copy and finds no differential margin, where the deck alone would read about 240 degrees. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst, run on commit e233a06, and doc/mismatch.rst, run on the tree of commit da5643c, before the TIA outputs were lifted to vdd/2. At the eleven crossed corners (ss, tt and ff at 1.08 V and 105 C, ss at 1.32 V and −40 C and at 1.32 V and 105 C, ff at 1.08 V and at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs) every row holds that gives a figure: the gain runs from 28.16 to 35.57 dB, S11 from −13.78 to −9.98 dB (at ss, 1.08 V, 105 C), the model's noise figure from 2.71 to 5.00 dB, the margins are at least 57.3° (differential) and 52.6° (common mode), and the wake-up runs from 124.9 to 217.9 ns. The wake bench gives no figure at tt, 1.08 V, 105 C, where ngspice stopped the co-simulation with a time reversal in its Icarus bridge at 86 ns (listed in signoff/pending). The tone bench's outputs settled at 207.2 ns at ss, 1.08 V, 105 C, 2.8 ns before its window. The active power reads up to 11.63 mW at ff, 1.32 V, −40 C, which the specification does not judge (it holds active power at typical). Over the five mismatch samples of the earlier TIA the gain ran from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
+signoff's own tables call every simulated view 'schematic'; the notes of its run name the blocks that it simulated from their SPICE netlists, which are all but the switch array. The three planted faults of signoff/alpmix.toml are a CMFB compensation slip, a TIA input pair drawn at a quarter of its width, and sequencer outputs that clear only on a clock edge. Each fails its row; the quarter-width pair leaves the TIA at slow with no open-loop gain, whose pole the model bench then leaves unread, while it still reads the noise figure, which needs no pole. The array's own configuration (signoff/alpmix_switch_array.toml) catches a layout slip in LVS; both configurations end with SIGNOFF PASS. A loop deck whose differential return ratio has lost its sign (tests/faults/loop_gain_sign_flipped.patch) is planted by tests/test_loop_sign.py, which runs the loop bench on a patched copy and finds no differential margin, where the deck alone would read about 240 degrees. The out-of-band IIP3 is a stretch row and stays unmet (see Status). The crossed corners and five mismatch samples run outside CI (`make crossed`, `make mismatch`) and are recorded in doc/crossed_corners.rst, run on commit e233a06, and doc/mismatch.rst, run on the tree of commit da5643c, before the TIA outputs were lifted to vdd/2. At the eleven crossed corners (ss, tt and ff at 1.08 V and 105 C, ss at 1.32 V and −40 C and at 1.32 V and 105 C, ff at 1.08 V and at 1.32 V and −40 C, sf, fs, and tt with the passives at wcs and bcs) every row holds that gives a figure: the gain runs from 28.16 to 35.57 dB, S11 from −13.78 to −9.98 dB (at ss, 1.08 V, 105 C), the model's noise figure from 2.71 to 5.00 dB, the margins are at least 57.3° (differential) and 52.6° (common mode), and the wake-up runs from 124.9 to 217.9 ns. The wake bench gives no figure at tt, 1.08 V, 105 C, where ngspice stopped the co-simulation with a time reversal in its Icarus bridge at 86 ns (listed in signoff/pending). The tone bench's outputs settled at 207.2 ns at ss, 1.08 V, 105 C, 2.8 ns before its window. The active power reads up to 11.63 mW at ff, 1.32 V, −40 C, which the specification does not judge (it holds active power at typical). Over the five mismatch samples of the earlier TIA the gain ran from 31.65 to 32.07 dB, S11 from −13.22 to −13.14 dB and the IRR from 32.7 to 50.8 dB.
 
 ## Getting started
 
@@ -123,6 +123,6 @@ While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/
 
 ## Status
 
-This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, the planted quarter-width pair, and the wake bench at the crossed corner tt, 1.08 V, 105 C. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
+This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, and the wake bench at the crossed corner tt, 1.08 V, 105 C, which runs outside CI. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
 
 Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 181.6 ns against a 150 ns target, the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical, and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench). At 1.08 V and 105 C S11 reads −9.98, −10.29 and −10.17 dB with ss, tt and ff devices in doc/crossed_corners.rst, where the outputs at vdd/4 had left −7.70, −8.41 and −8.84 dB (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
