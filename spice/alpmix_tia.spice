@@ -119,7 +119,7 @@ xngp g onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         ; parks the trim off
 xrgb sgb obr vss rsil w=1u l=700u                           ; 4.9 kohm, 0.12 to 0.31 mA over the range, charges the 6 pF in 15 ns
 xpgbc sgb rstb sgc vdd sg13_lv_pmos w=40u l=0.13u ng=4      ; switch, open once reset is released
 xpgbo sgc onb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4       ; cut-off
-xngb obr obr vss vss sg13_lv_nmos w=192u l=0.5u ng=48       ; the trim's unit finger, at its density of 133 uA at typical
+xngb obr obr vss vss sg13_lv_nmos w=192u l=0.5u ng=48       ; the trim's unit finger at 1.5x its width, so the trim copies 2/3 of the feed
 xngr2 gpr on obr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch, carries the capacitor's charge
 xngr3 cz rst gpr vss sg13_lv_nmos w=20u l=0.13u ng=4        ; precharge switch for the lag capacitor
 
