@@ -195,7 +195,7 @@ ph3       3.22 ohm                            0.116 / 0.116 / 0.117 ps
 
 The figures come from ``signoff run signoff/alpmix_switch_array.toml``, whose limits are 0.5 ohm of wiring a path, 20 ohm of Rsw, 5 ohm to the farthest gate and 2 ps of delay. The array is 74.2 um by 206.6 um and extracts to 104 devices. On this array the receiver's tone bench at typical reads a gain of 31.66 dB and S11 of −12.46 dB on the C-only extraction that the receiver benches simulate, and 31.60 dB and −12.49 dB with the array extracted RC.
 
-The strapping costs capacitance. The RC extraction puts 381 fF of wiring on rf_node, 109 to 122 fF on each phase and 201 to 274 fF on each baseband net, against 128 fF, 71 to 72 fF and 91 to 107 fF in the first drawing. The phase load lengthens the LO ramp at the slow corner from 58.1 to 63.1 ps (doc/attempts/array_phase_load.rst).
+The strapping costs capacitance. The RC extraction puts 381 fF of wiring on rf_node, 109 to 122 fF on each phase and 201 to 274 fF on each baseband net, against 128 fF, 71 to 72 fF and 91 to 107 fF in the first drawing. With the present LO drivers the ramp at the phase pins reads 55.7 ps at the slow corner and 61.7 ps at ss, 1.08 V, 105 C, the slowest corner of the range, where the gap at the switch threshold is 17.2 to 19.0 ps (lopath bench, ``signoff sim`` on commit de82c25; doc/attempts/array_phase_load.rst).
 
 Magic gives this kit's gate poly no resistance, so the delay leaves out the fingers themselves. With the salicided gate poly taken at the 7 ohm per square of the rsil resistor, a 16 um finger has 0.86 kohm end to end. With 31 fF of gate at 1.2 V (typical), a finger contacted at both ends adds an Elmore delay of about 3.3 ps at its middle, the same in every path, against about 13 ps at the far end of a finger contacted at one end. The eight fingers of 16 um a path are kept, because more and narrower fingers would take the array past its 120 devices. The branch fingers are contacted at one end only.
 

@@ -151,7 +151,7 @@ Pause check lost to rounding
    A transient whose end equalled the last pause failed the "pause reached" check by rounding (ended at 145.200 ns, before 145.200 ns). The session now runs one LO period past its last window.
 
 LO ramp at ss, 1.08 V, 105 C
-   The phase drivers were sized for a 58 ps ramp at the slow corner (ss, 1.08 V, -40 C), but at ss, 1.08 V and 105 C, which no locked corner covers, the lopath bench read 64.4 ps at the phase pins. Hot devices at the low supply drive less current than cold ones. The output stage is now 30% wider (120/50 um) with its c stage in step, which gives at most 58.0 ps at every corner of the range and leaves 2 ps for the array's gate wiring. The LO path draws 2.41 mA at typical, up from 2.13 mA.
+   The phase drivers were sized for a 58 ps ramp at the slow corner (ss, 1.08 V, -40 C), but at ss, 1.08 V and 105 C, which no locked corner covers, the lopath bench read 64.4 ps at the phase pins. Hot devices at the low supply drive less current than cold ones. The output stage is now 30% wider (120/50 um) with its c stage in step, which in the lopath runs of that commit (9638b94), with the first drawing of the array, gave at most 58.0 ps at every corner of the range and left 2 ps for the array's gate wiring, and an LO path current at typical of 2.41 mA against 2.13 mA before. The redrawn array's phase wiring lengthens the ramp again (doc/attempts/array_phase_load.rst); the present ramp and current are in the README's Status.
 
 Switch array wiring hidden from its capacitance extraction
    The first drawing ran every signal on one 0.3 um Metal3 trunk with its pin at the top and reached each band through a single via2. An RC extraction read about 55 ohm from rf_node to each baseband pin and 57 to 69 ohm from each phase pin to the main gates, which the C-only extraction of the receiver benches cannot see: the tone bench at typical read 25.88 dB and S11 of -7.73 dB on the RC extraction. The array is now redrawn with every strip stacked to Metal4, the baseband nets led out sideways into spines and side columns, and rf_node taken up to plates on the top metals. Its own configuration extracts RC and holds the wiring to 0.5 ohm and the gate wiring to 5 ohm.

@@ -30,9 +30,10 @@ xdec6 vddsw vss cap_cmim w=70u l=70u                               ; as xdec1
 * between the start of a phase and the end of the one before. It is sized for a gap near zero
 * at half swing, which puts the gap at the switch threshold near -1 ps at the fast corner
 * (threshold at 0.47 of the swing) and near 31 ps at the slow one (0.70).
-* The switch gates' ramp sets the rest of that gap, so the output stage is sized for at most 58 ps
-* at every corner of the range, which leaves 2 ps for the array's gate wiring. The slowest corner
-* is ss at 1.08 V and 105 C, not the cold one. There the stage's own drain load sets much of the
+* The switch gates' ramp sets the rest of that gap. The output stage was sized for at most 58 ps
+* at every corner of the range with the first drawing of the array; the redrawn array's phase
+* wiring (109 to 122 fF a phase) takes it to 62 ps at the slowest corner, with the gap at the
+* threshold still inside its window there. The slowest corner is ss at 1.08 V and 105 C, not the cold one. There the stage's own drain load sets much of the
 * ramp: 20% more width bought only 7%, and a 30% larger c stage bought 1 ps for 0.1 mA.
 
 * phase 0, di rising to dqb falling
@@ -46,7 +47,7 @@ xb0_p b0 a0 vddsw vddsw sg13_lv_pmos w=11u l=0.13u ng=4               ; fan-out 
 xb0_n b0 a0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2                    ; half the pmos
 xc0_p c0 b0 vddsw vddsw sg13_lv_pmos w=55u l=0.13u ng=25             ; fan-out about 3 into the output stage, so that its edge is not the ramp
 xc0_n c0 b0 vss vss sg13_lv_nmos w=24u l=0.13u ng=11                 ; pulls the output stage's 170 um of gate down as fast as xc0_p pulls it up
-xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; 0.33 pF of switch gates and wire, 40 ps ramp at typical, 58 ps at ss 1.08 V 105 C
+xd0_p ph0 c0 vddsw vddsw sg13_lv_pmos w=120u l=0.13u ng=60           ; about 0.26 pF of switch gates and 0.12 pF of wire, 43 ps ramp at typical, 62 ps at ss 1.08 V 105 C
 xd0_n ph0 c0 vss vss sg13_lv_nmos w=50u l=0.13u ng=25                ; falls as fast as xd0_p rises at the slow corners
 
 * phase 1, dq rising to di falling

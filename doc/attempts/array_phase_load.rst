@@ -1,7 +1,7 @@
 Phase load of the redrawn switch array
 ======================================
 
-Open: with the redrawn switch array the LO path reads a ramp of 63.1 ps at the slow corner, against the plan's target of about 60 ps, which its driver met with the first drawing (58.1 ps). The gap at the switch threshold stays inside its window of −10 to 40 ps. This record keeps each attempt with the run that measured it.
+Open: with the redrawn switch array and the present LO drivers, whose output stage is 30% wider than the one that the attempts below were measured with, the lopath bench reads a ramp of 55.7 ps at the slow corner and 61.7 ps at ss, 1.08 V, 105 C, the slowest corner of the range, against the architecture's target of about 60 ps. The gap at the switch threshold stays inside its window of −10 to 40 ps: 31.7 to 33.8 ps at the slow corner and 17.2 to 19.0 ps at ss, 1.08 V, 105 C. These two runs are ``signoff sim sweeps/alpmix_crossed.toml lopath`` at slow and at ss_hot on commit de82c25; the table's rows were measured before the wider output stage joined this drawing. This record keeps each attempt with the run that measured it.
 
 The cause is the capacitance of the phase wiring, which the LO drivers charge with the gates. The first drawing carried 71 to 72 fF of wiring a phase on thin Metal3 trunks. The redrawn array contacts every main finger at both ends, so each phase has lines at both ends of its two rows, and its lines and columns are wide enough to keep 5 ohm from the pin to the farthest main gate. The figures below come from the RC extraction of each drawing (the sum of the extracted capacitors on a phase net) and from the lopath bench, run as ``signoff sim sweeps/alpmix_crossed.toml lopath --corner slow,typical`` on the C-only extraction.
 
@@ -12,6 +12,7 @@ First drawing (third release)                   71 to 72 fF      58.1 ps        
 Attempt 1                                       189 to 226 fF    not run           not run             not run
 Attempt 2                                       134 to 145 fF    65.9 ps           33.1 to 35.0 ps     49.3 ps
 Attempt 3                                       109 to 122 fF    63.1 ps           31.7 to 34.0 ps     47.9 ps
+Attempt 3, output stage 30% wider (present)     109 to 122 fF    55.7 ps           31.7 to 33.8 ps     42.7 ps
 ==============================================  ===============  ================  ==================  ===============
 
 Attempt 1: first redraw

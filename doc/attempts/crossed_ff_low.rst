@@ -30,7 +30,7 @@ A0 of the TIA             22.2 dB
 TIA input noise at 2 MHz  2.56 nV/rtHz
 ========================  ==============
 
-Every row now holds at ff_low, but S11 keeps only 0.07 dB of margin there, so the corner stays worth watching. The figures at the locked corners are those of the CI run of the same commit. The cost is a first stage that gains about 6 instead of 7 to 9, so the loads and the second stage carry about 27% of the noise power at typical (21% before) and the input noise at the fast corner rises from 2.27 to 2.44 nV/rtHz, still within the 2.5 nV/rtHz budget.
+After this attempt every row held at ff_low, but S11 kept only 0.07 dB of margin there. The figures at the locked corners were those of the CI run of the same commit. The cost was a first stage that gains about 6 instead of 7 to 9, so the loads and the second stage carried about 27% of the noise power at typical (21% before) and the input noise at the fast corner rose from 2.27 to 2.44 nV/rtHz, still within the 2.5 nV/rtHz budget.
 
 The same run shows an active power of 10.95 mW at ss, 1.32 V, -40 C. The specification holds active power at the typical corner only (9.35 mW there), so this is recorded here, not as a miss.
 

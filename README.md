@@ -102,7 +102,7 @@ The sequencer counts lo_div cycles (2.304 ns) once the release of en has passed 
 | TIA reset released (`tia_rst` low) | 36 |
 | `ready` raised | 98 |
 
-While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/4) by a low-resistance precharge, while the common-mode loops already run and bring the outputs near vdd/2. `ready` waits for the outputs to settle at the slowest corner of the range, ss at 1.32 V and 105 C.
+While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/4) by a low-resistance precharge, and the common-mode loops already run and bring the outputs near vdd/2. `ready` waits for the outputs to settle at the slowest corner of the range, ss at 1.32 V and 105 C.
 
 ## Contents
 
@@ -123,6 +123,6 @@ While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/
 
 ## Status
 
-This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, and the wake bench at the crossed corner tt, 1.08 V, 105 C, which runs outside CI. The third release read it as −8.96 dBm with two −15 dBm blockers, in compression. The iip3 bench now reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
+This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, and the wake bench at the crossed corner tt, 1.08 V, 105 C, which runs outside CI. The iip3 bench reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
 
-Design targets that are not specification rows and are missed: the LO path draws 2.13 mA at typical against the 1.0 mA that the plan gave the drivers, the typical wake-up takes 181.6 ns against a 150 ns target, the TIA's first stage gains about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical, and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench). At 1.08 V and 105 C S11 reads −9.98, −10.29 and −10.17 dB with ss, tt and ff devices in doc/crossed_corners.rst, where the outputs at vdd/4 had left −7.70, −8.41 and −8.84 dB (doc/attempts/crossed_ff_low.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
+Design targets that are not specification rows and are missed: the LO drivers draw 2.20 mA at typical against the 1.0 mA that the power budget of the Alpmix architecture (Power) gives the drivers and switch gates, and with the divider's 0.30 mA the LO path draws 2.51 mA (lopath bench, `signoff sim sweeps/alpmix_crossed.toml lopath --corner typical` on commit de82c25); the LO ramp at the phase pins reads 61.7 ps at ss, 1.08 V, 105 C, the slowest corner of the range, against the architecture's target of about 60 ps, while the gap at the switch threshold stays at 17.2 to 19.0 ps there, inside its window (the same bench at ss_hot; doc/attempts/array_phase_load.rst); the typical wake-up takes 181.6 ns (Results) against a 150 ns target; the TIA's first stage is sized to gain about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical; and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench, `signoff sim` at typical and fast on commit de82c25). At the crossed corners the rows keep the least margin in S11, 0.98 dB at ss, 1.08 V, 105 C (−9.98 against −9 dB), and in the noise figure, 1.00 dB at ff, 1.08 V, 105 C (doc/crossed_corners.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
