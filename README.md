@@ -125,4 +125,4 @@ While `tia_rst` is asserted the TIA inputs and the RF node are held at VCM (vdd/
 
 This is the third release, and with it the whole specification is built. Every row is met at every locked corner, with the model's noise figure and gain, the trim search on the extracted array, and the sequencer's bench and flow. `signoff/pending` holds the out-of-band IIP3 stretch row, which gates nothing, and the wake bench at the crossed corner tt, 1.08 V, 105 C, which runs outside CI. The iip3 bench reads an intercept from blockers at −36 and −30 dBm and gives a figure only where the IM3 product rises by 3 ± 0.3 dB per dB, clear of the pilot's image and of the floor. At typical it reads −10.15 dBm (IM3 slope 3.05), 15 dB short of +5 dBm. The row needs a baseband that holds the blockers, such as a class-AB output stage or more baseband capacitance traded against the match.
 
-Design targets that are not specification rows and are missed: the LO drivers draw 2.20 mA at typical against the 1.0 mA that the power budget of the Alpmix architecture (Power) gives the drivers and switch gates, and with the divider's 0.30 mA the LO path draws 2.51 mA (lopath bench, `signoff sim sweeps/alpmix_crossed.toml lopath --corner typical` on commit de82c25); the LO ramp at the phase pins reads 61.7 ps at ss, 1.08 V, 105 C, the slowest corner of the range, against the architecture's target of about 60 ps, while the gap at the switch threshold stays at 17.2 to 19.0 ps there, inside its window (the same bench at ss_hot; doc/attempts/array_phase_load.rst); the typical wake-up takes 181.6 ns (Results) against a 150 ns target; the TIA's first stage is sized to gain about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical; and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench, `signoff sim` at typical and fast on commit de82c25). At the crossed corners the rows keep the least margin in S11, 0.98 dB at ss, 1.08 V, 105 C (−9.98 against −9 dB), and in the noise figure, 1.00 dB at ff, 1.08 V, 105 C (doc/crossed_corners.rst). The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
+Design targets that are not specification rows and are missed: the LO drivers draw 2.20 mA at typical against the 1.0 mA that the power budget of the Alpmix architecture (Power) gives the drivers and switch gates, and with the divider's 0.30 mA the LO path draws 2.51 mA (lopath bench, `signoff sim sweeps/alpmix_crossed.toml lopath --corner typical` on commit de82c25); the LO ramp at the phase pins reads 61.7 ps at ss, 1.08 V, 105 C, the slowest corner of the range, against the architecture's target of about 60 ps, while the gap at the switch threshold stays at 17.2 to 19.0 ps there, inside its window (the same bench at ss_hot; doc/attempts/array_phase_load.rst); the typical wake-up takes 181.6 ns (Results) against a 150 ns target; the TIA's first stage is sized to gain about 6 against a target of 7, so its loads and second stage carry 29% of the noise power at typical; and the TIA's input noise at 2 MHz reads 2.53 nV/√Hz at the fast corner against its 2.5 nV/√Hz budget (tianoise bench, `signoff sim` at typical and fast on commit de82c25). Of the crossed-corner figures in Results, S11 at ss, 1.08 V, 105 C and the noise figure at ff, 1.08 V, 105 C keep the least margin, 0.98 and 1.00 dB. The leak command's predicted and confirmed leakage do not agree within 3 dB, because the prediction is only the rounding residue of whole codes; every sample is still trimmed in one step.
