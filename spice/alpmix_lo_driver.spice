@@ -33,8 +33,9 @@ xdec6 vddsw vss cap_cmim w=70u l=70u                               ; as xdec1
 * The switch gates' ramp sets the rest of that gap. The output stage was sized for at most 58 ps
 * at every corner of the range with the first drawing of the array; the redrawn array's phase
 * wiring (109 to 122 fF a phase) takes it to 62 ps at the slowest corner, with the gap at the
-* threshold still inside its window there. The slowest corner is ss at 1.08 V and 105 C, not the cold one. There the stage's own drain load sets much of the
-* ramp: 20% more width bought only 7%, and a 30% larger c stage bought 1 ps for 0.1 mA.
+* threshold still inside its window there. The slowest corner is ss at 1.08 V and 105 C, not
+* the cold one. There the stage's own drain load sets much of the ramp: 20% more width bought
+* only 7%, and a 30% larger c stage bought 1 ps for 0.1 mA.
 
 * phase 0, di rising to dqb falling
 xa0_pt a0 di vddsw vddsw sg13_lv_pmos w=3.3u l=0.13u ng=1          ; sets the rising nand edge, and with it the gap

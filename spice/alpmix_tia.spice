@@ -42,12 +42,12 @@ xncb db onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; clamp keeps the ou
 * tail current and collapses with it when the pair is starved. The trim device
 * carries the last 5 to 12%, set by the common-mode loop. Sink and trim run at
 * half the density of the mirrors for a low Vdsat, because vx sits only 0.15 to
-* 0.28 V above vss at 1.08 V.
+* 0.28 V above vss over the range.
 xprra nf inp tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half, 4% of the pair, charges the sink gate in time
 xprrb nf inn tail vdd sg13_lv_pmos w=160u l=0.3u ng=16     ; replica half
 xnfr nf nf vss vss sg13_lv_nmos w=32.5u l=0.5u ng=8         ; 68 uA replica diode
 xnfp nf onb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; parks the sink gate low
-xnfx vx nf vss vss sg13_lv_nmos w=800u l=0.5u ng=200        ; 24.6x, 1.45 to 1.55 mA
+xnfx vx nf vss vss sg13_lv_nmos w=800u l=0.5u ng=200        ; 24.6x, 1.45 to 1.55 mA, 10 mV into triode at ff 1.32 V 105 C, where only the common mode sees vx
 xnct vx g vss vss sg13_lv_nmos w=128u l=0.5u ng=32          ; trim, 75 to 190 uA
 
 * Output stage
